@@ -1,37 +1,56 @@
-* run at tt, 1.8 V, 27 C
+* run at ff, 1.98 V, 70 C, res low, cap low
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1
 .param process_mc_factor=1
 .param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_nom.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
 .include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/tt/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_typical__cap_typical__lin.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
+.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
+.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
 .option seed=1 
-.temp 27
-.param vdd=1.8
+.temp 70
+.param vdd=1.98
 .include cells.spice
-.param vdd={vdd}
-Xd A B G tcell
-va A 0 0.4
-vb B 0 0.4
-vg G 0 0.1
+.subckt boomr_element A B Z VDD VSS
+XMp1 M G A A sky130_fd_pr__pfet_01v8_lvt L=1 W=300 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMp2 M G B B sky130_fd_pr__pfet_01v8_lvt L=1 W=300 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMn VDD M G G sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMnB G Z VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMpd VSS VSS Z Z sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+Cg G VSS 25f m=1
+Cm M VSS 10f m=1
+.ends
+VDD vdd 0 {vdd}
+VA a 0 0.4
+VSENSE bs b 0
+IB 0 bs 0
+BID vdd z I = 0.075u*(273.15+temper)/300.15
+X1 a b z vdd 0 boomr_element
+BUT ut 0 V = 1.380649e-23*(273.15+temper)/1.602177e-19
 .control
+set num_threads=1
+alter IB dc = 0.1n
 op
-print -i(va)
-echo "gds = 1"
+let g0 = 0.1n/(v(b) - v(a))
+let if_na = 2*v(ut)*g0*1e9
+print if_na
+let istop = 1.4*if_na*1e-9
+let istep = istop/140
+dc IB 0 $&istop $&istep
+let vab = v(b) - v(a)
+wrdata element.dat vab
 .endc
-.param vdd=1.8
+.param vdd=1.98
 .param MC_MM_SWITCH=0
 .param MC_PR_SWITCH=0
 .param corner_factor=1

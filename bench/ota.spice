@@ -1,0 +1,126 @@
+boomr_ota open loop, buffer, output range and start-up
+.param vref=0.4
+
+* BUFFER AT 0.4 V, LOOP BROKEN FOR AC
+* The 1 GH choke closes the loop at DC only and the 1 F capacitor drives INM
+* at AC, so -v(out)/v(inm) is the loop gain of the unity-gain buffer.
+Vdd vdd 0 {vdd}
+Vin inp 0 dc {vref} ac 0
+X1 vdd 0 inp inm out boomr_ota
+Lfb out inm 1G
+Cfb inm drive 1
+Vdrive drive 0 dc 0 ac 1
+Cload out 0 6p
+
+* OUTPUT RANGE
+* A behavioural source holds INM2 at VREF + V(out2) - V(set), so the output
+* sits at V(set) with INP at 0.4 V while the gain is read at each step.
+Vset set 0 0.7
+Bshift shift 0 v = {vref} + v(out2) - v(set)
+Vdd2 vdd2 0 {vdd}
+X2 vdd2 0 inp inm2 out2 boomr_ota
+Lfb2 shift inm2 1G
+Cfb2 inm2 drive 1
+Cload2 out2 0 6p
+
+* START-UP FROM 1 US AND 1 MS RAMPS
+Vdd3 vdd3 0 pwl(0 0 1u {vdd})
+X3 vdd3 0 inp out3 out3 boomr_ota
+Cload3 out3 0 6p
+Vdd4 vdd4 0 pwl(0 0 1m {vdd})
+X4 vdd4 0 inp out4 out4 boomr_ota
+Cload4 out4 0 6p
+
+.control
+save all
+
+* OPERATING POINT
+op
+let idd_ua = -i(vdd) * 1e6
+let vos_mv = (v(out) - 0.4) * 1e3
+echo "idd_ua = $&idd_ua"
+echo "vos_mv = $&vos_mv"
+
+* LOOP GAIN
+ac dec 20 1 1G
+let loop = -v(out) / v(inm)
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac a0_db find loop_db at=1
+meas ac gain_100k find loop_db at=100k
+meas ac fu when loop_db=0
+meas ac phase_fu find loop_deg when loop_db=0
+let gbw_mhz = 10^(gain_100k / 20) * 0.1
+let fu_mhz = fu / 1e6
+let pm_deg = 180 + phase_fu
+echo "gbw_mhz = $&gbw_mhz"
+echo "fu_mhz = $&fu_mhz"
+echo "pm_deg = $&pm_deg"
+
+* NOISE AT 10 KHZ
+noise v(out) vin dec 10 1k 100k
+setplot noise1
+let noise_nv = inoise_spectrum[10] * 1e9
+echo "noise_nv = $&noise_nv"
+setplot ac1
+
+* OUTPUT RANGE SWEEP
+* The range is where the open-loop gain stays within 20 dB of a0_db.
+setplot ac1
+let floor_db = a0_db - 20
+set floor = "$&floor_db"
+set vmin = 10
+set vmax = -10
+set amin = 1000
+foreach level 0.050 0.075 0.100 0.125 0.150 0.175 0.200 0.225 0.250 0.275 0.300 0.325 0.350 0.375 0.400 0.425 0.450 0.475 0.500 0.525 0.550 0.575 0.600 0.625 0.650 0.675 0.700 0.725 0.750 0.775 0.800 0.825 0.850 0.875 0.900 0.925 0.950 0.975 1.000 1.025 1.050 1.075 1.100 1.125 1.150 1.175 1.200 1.225 1.250 1.275 1.300 1.325 1.350 1.375 1.400 1.425 1.450 1.475 1.500 1.525 1.550 1.575 1.600 1.625 1.650 1.675 1.700 1.725 1.750 1.775 1.800 1.825 1.850 1.875 1.900
+  alter vset dc = $level
+  ac lin 1 1 1
+  let step_db = db(-v(out2) / v(inm2))
+  set gain = "$&step_db"
+  if $gain >= $floor
+    if $level < $vmin
+      set vmin = $level
+    end
+    if $level > $vmax
+      set vmax = $level
+    end
+  end
+  if $level > 0.349 and $level < 1.101 and $gain < $amin
+    set amin = $gain
+  end
+  destroy $curplot
+end
+if $vmin < $vmax
+  echo "vout_min_v = $vmin"
+  echo "vout_max_v = $vmax"
+end
+echo "a_range_db = $amin"
+
+* START-UP
+* A pass needs each buffer within 20 mV of 0.4 V, its PB node within 20 mV
+* of the DC solution and the start-up node SX below 0.15 V, so MS2 is off.
+setplot op1
+let pb_dc = v(x1.pb)
+set pbdc = "$&pb_dc"
+tran 0.1u 1.2m 0 2u
+meas tran out_fast find v(out3) at=100u
+meas tran pb_fast find v(x3.pb) at=100u
+meas tran sx_fast find v(x3.sx) at=100u
+meas tran out_slow find v(out4) at=1.2m
+meas tran pb_slow find v(x4.pb) at=1.2m
+meas tran sx_slow find v(x4.sx) at=1.2m
+let startup_ok = 1
+if abs(out_fast - 0.4) > 0.02 or abs(out_slow - 0.4) > 0.02
+  let startup_ok = 0
+end
+if abs(pb_fast - $pbdc) > 0.02 or abs(pb_slow - $pbdc) > 0.02
+  let startup_ok = 0
+end
+if sx_fast > 0.15 or sx_slow > 0.15
+  let startup_ok = 0
+end
+echo "startup_ok = $&startup_ok"
+echo "sx_fast_v = $&sx_fast"
+echo "sx_slow_v = $&sx_slow"
+.endc
+.end

@@ -1,0 +1,36 @@
+# Fits the element's V(I) and prints its squared and cubic terms and the
+# THD that the fit gives for the 10 Mohm row's drive of 25 nA plus 20 nA.
+source [file join [file dirname [info script]] measure.tcl]
+
+proc element_figures {path} {
+    set rows [measure::read_rows $path]
+    if {[llength [lindex $rows 0]] != 2} {
+        error "element: $path must hold current and voltage columns"
+    }
+    set currents [measure::column $rows 0]
+    set volts [measure::column $rows 1]
+
+    # I_F from the slope at zero current, r = 2 U_T / I_F for the element
+    set fit [measure::polyfit $currents $volts 3]
+    lassign $fit offset r0 quadratic cubic
+    if {$r0 <= 0.0} {
+        error "element: the fitted resistance is not positive"
+    }
+    set reference [expr {[tcl::mathfunc::max {*}$currents] / 1.4}]
+
+    measure::print element_r_mohm [expr {$r0 / 1e6}]
+    measure::print element_c2 [expr {$quadratic * $reference / $r0}]
+    measure::print element_c3 [expr {$cubic * $reference * $reference / $r0}]
+    measure::print element_thd_pct [measure::static_thd [list 0.0 $r0 $quadratic $cubic] 25e-9 20e-9]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "element.tcl"} {
+    if {![info exists env(SIGNOFF_DIR)]} {
+        puts stderr "element: SIGNOFF_DIR is not set"
+        exit 1
+    }
+    if {[catch {element_figures [file join $env(SIGNOFF_DIR) element.dat]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -1,4 +1,0 @@
-* tcell
-.subckt tcell A B G
-XM1 B G A A sky130_fd_pr__pfet_01v8_lvt l=0.5 w=10 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-.ends tcell

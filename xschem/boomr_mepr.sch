@@ -1,0 +1,289 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {PSEUDO-RESISTOR CHAIN} -400 -500 0 0 0.4 0.4 {}
+T {eight elements in series, A at the op-amp input, B at OUT} -400 -460 0 0 0.2 0.2 {}
+C {devices/iopin.sym} -400 -400 0 0 {name=p1 lab=A}
+C {devices/iopin.sym} -400 -370 0 0 {name=p2 lab=B}
+C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=IBIAS}
+C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=VDD}
+C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=VSS}
+T {BIAS DISTRIBUTION} -400 -200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MR W=280 L=1 nf=28 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 -70 0 1 {name=l1 lab=IBIAS}
+C {devices/lab_pin.sym} -320 -100 0 0 {name=l2 lab=IBIAS}
+C {devices/lab_pin.sym} -280 -130 0 1 {name=l3 lab=VDD}
+C {devices/lab_pin.sym} -280 -100 0 1 {name=l4 lab=VDD}
+T {reference, weak inversion at 2 uA} -260 -130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MC W=120 L=20 nf=6 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 70 0 1 {name=l25 lab=VSS}
+C {devices/lab_pin.sym} 1380 100 0 0 {name=l26 lab=PG}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l27 lab=VSS}
+C {devices/lab_pin.sym} 1420 100 0 1 {name=l28 lab=VSS}
+T {filter capacitor, 2400 um^2 of gate; with the output gates the corner is below 1 kHz} 1440 60 0 0 0.2 0.2 {}
+T {filter resistor, fourteen long lvt NMOS in triode; IBIAS sits 0.6 to 1.1 V, where a PMOS is nearly off at slow_cold} -300 160 0 0 0.2 0.2 {}
+T {ELEMENTS} -400 300 0 0 0.2 0.2 {}
+C {boomr_element.sym} -300 500 0 0 {name=xe1}
+C {devices/lab_pin.sym} -380 480 0 0 {name=l29 lab=A}
+C {devices/lab_pin.sym} -220 480 0 1 {name=l30 lab=N1}
+C {devices/lab_pin.sym} -320 570 0 1 {name=l31 lab=Z1}
+C {devices/lab_pin.sym} -380 460 0 0 {name=l32 lab=VDD}
+C {devices/lab_pin.sym} -380 540 0 0 {name=l33 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MO1 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 380 0 1 {name=l34 lab=Z1}
+C {devices/lab_pin.sym} -320 350 0 0 {name=l35 lab=PG}
+C {devices/lab_pin.sym} -280 320 0 1 {name=l36 lab=VDD}
+C {devices/lab_pin.sym} -280 350 0 1 {name=l37 lab=VDD}
+C {boomr_element.sym} -50 500 0 0 {name=xe2}
+C {devices/lab_pin.sym} -130 480 0 0 {name=l38 lab=N1}
+C {devices/lab_pin.sym} 30 480 0 1 {name=l39 lab=N2}
+C {devices/lab_pin.sym} -70 570 0 1 {name=l40 lab=Z2}
+C {devices/lab_pin.sym} -130 460 0 0 {name=l41 lab=VDD}
+C {devices/lab_pin.sym} -130 540 0 0 {name=l42 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} -50 350 0 0 {name=MO2 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -30 380 0 1 {name=l43 lab=Z2}
+C {devices/lab_pin.sym} -70 350 0 0 {name=l44 lab=PG}
+C {devices/lab_pin.sym} -30 320 0 1 {name=l45 lab=VDD}
+C {devices/lab_pin.sym} -30 350 0 1 {name=l46 lab=VDD}
+C {boomr_element.sym} 200 500 0 0 {name=xe3}
+C {devices/lab_pin.sym} 120 480 0 0 {name=l47 lab=N2}
+C {devices/lab_pin.sym} 280 480 0 1 {name=l48 lab=N3}
+C {devices/lab_pin.sym} 180 570 0 1 {name=l49 lab=Z3}
+C {devices/lab_pin.sym} 120 460 0 0 {name=l50 lab=VDD}
+C {devices/lab_pin.sym} 120 540 0 0 {name=l51 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 350 0 0 {name=MO3 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 220 380 0 1 {name=l52 lab=Z3}
+C {devices/lab_pin.sym} 180 350 0 0 {name=l53 lab=PG}
+C {devices/lab_pin.sym} 220 320 0 1 {name=l54 lab=VDD}
+C {devices/lab_pin.sym} 220 350 0 1 {name=l55 lab=VDD}
+C {boomr_element.sym} 450 500 0 0 {name=xe4}
+C {devices/lab_pin.sym} 370 480 0 0 {name=l56 lab=N3}
+C {devices/lab_pin.sym} 530 480 0 1 {name=l57 lab=N4}
+C {devices/lab_pin.sym} 430 570 0 1 {name=l58 lab=Z4}
+C {devices/lab_pin.sym} 370 460 0 0 {name=l59 lab=VDD}
+C {devices/lab_pin.sym} 370 540 0 0 {name=l60 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 450 350 0 0 {name=MO4 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 470 380 0 1 {name=l61 lab=Z4}
+C {devices/lab_pin.sym} 430 350 0 0 {name=l62 lab=PG}
+C {devices/lab_pin.sym} 470 320 0 1 {name=l63 lab=VDD}
+C {devices/lab_pin.sym} 470 350 0 1 {name=l64 lab=VDD}
+C {boomr_element.sym} 700 500 0 0 {name=xe5}
+C {devices/lab_pin.sym} 620 480 0 0 {name=l65 lab=N4}
+C {devices/lab_pin.sym} 780 480 0 1 {name=l66 lab=N5}
+C {devices/lab_pin.sym} 680 570 0 1 {name=l67 lab=Z5}
+C {devices/lab_pin.sym} 620 460 0 0 {name=l68 lab=VDD}
+C {devices/lab_pin.sym} 620 540 0 0 {name=l69 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 700 350 0 0 {name=MO5 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 380 0 1 {name=l70 lab=Z5}
+C {devices/lab_pin.sym} 680 350 0 0 {name=l71 lab=PG}
+C {devices/lab_pin.sym} 720 320 0 1 {name=l72 lab=VDD}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l73 lab=VDD}
+C {boomr_element.sym} 950 500 0 0 {name=xe6}
+C {devices/lab_pin.sym} 870 480 0 0 {name=l74 lab=N5}
+C {devices/lab_pin.sym} 1030 480 0 1 {name=l75 lab=N6}
+C {devices/lab_pin.sym} 930 570 0 1 {name=l76 lab=Z6}
+C {devices/lab_pin.sym} 870 460 0 0 {name=l77 lab=VDD}
+C {devices/lab_pin.sym} 870 540 0 0 {name=l78 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 950 350 0 0 {name=MO6 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 970 380 0 1 {name=l79 lab=Z6}
+C {devices/lab_pin.sym} 930 350 0 0 {name=l80 lab=PG}
+C {devices/lab_pin.sym} 970 320 0 1 {name=l81 lab=VDD}
+C {devices/lab_pin.sym} 970 350 0 1 {name=l82 lab=VDD}
+C {boomr_element.sym} 1200 500 0 0 {name=xe7}
+C {devices/lab_pin.sym} 1120 480 0 0 {name=l83 lab=N6}
+C {devices/lab_pin.sym} 1280 480 0 1 {name=l84 lab=N7}
+C {devices/lab_pin.sym} 1180 570 0 1 {name=l85 lab=Z7}
+C {devices/lab_pin.sym} 1120 460 0 0 {name=l86 lab=VDD}
+C {devices/lab_pin.sym} 1120 540 0 0 {name=l87 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 350 0 0 {name=MO7 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 380 0 1 {name=l88 lab=Z7}
+C {devices/lab_pin.sym} 1180 350 0 0 {name=l89 lab=PG}
+C {devices/lab_pin.sym} 1220 320 0 1 {name=l90 lab=VDD}
+C {devices/lab_pin.sym} 1220 350 0 1 {name=l91 lab=VDD}
+C {boomr_element.sym} 1450 500 0 0 {name=xe8}
+C {devices/lab_pin.sym} 1370 480 0 0 {name=l92 lab=N7}
+C {devices/lab_pin.sym} 1530 480 0 1 {name=l93 lab=B}
+C {devices/lab_pin.sym} 1430 570 0 1 {name=l94 lab=Z8}
+C {devices/lab_pin.sym} 1370 460 0 0 {name=l95 lab=VDD}
+C {devices/lab_pin.sym} 1370 540 0 0 {name=l96 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1450 350 0 0 {name=MO8 W=100 L=1 nf=10 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1470 380 0 1 {name=l97 lab=Z8}
+C {devices/lab_pin.sym} 1430 350 0 0 {name=l98 lab=PG}
+C {devices/lab_pin.sym} 1470 320 0 1 {name=l99 lab=VDD}
+C {devices/lab_pin.sym} 1470 350 0 1 {name=l100 lab=VDD}
+T {outputs at 0.36 of the reference (I_D = 0.75 uA on 1 Mohm), weak inversion} -300 260 0 0 0.2 0.2 {}
+T {ESTIMATED LOADS} -400 700 0 0 0.2 0.2 {}
+T {estimate: junction n-well of two pair devices (Mp2 of one element, Mp1 of the next), about 1100 um^2 with margins} -400 730 0 0 0.2 0.2 {}
+C {devices/capa.sym} -300 820 0 0 {name=CW1 value=140f}
+C {devices/lab_pin.sym} -300 790 0 1 {name=l101 lab=N1}
+C {devices/lab_pin.sym} -300 850 0 1 {name=l102 lab=VSS}
+C {devices/capa.sym} -150 820 0 0 {name=CW2 value=140f}
+C {devices/lab_pin.sym} -150 790 0 1 {name=l103 lab=N2}
+C {devices/lab_pin.sym} -150 850 0 1 {name=l104 lab=VSS}
+C {devices/capa.sym} 0 820 0 0 {name=CW3 value=140f}
+C {devices/lab_pin.sym} 0 790 0 1 {name=l105 lab=N3}
+C {devices/lab_pin.sym} 0 850 0 1 {name=l106 lab=VSS}
+C {devices/capa.sym} 150 820 0 0 {name=CW4 value=140f}
+C {devices/lab_pin.sym} 150 790 0 1 {name=l107 lab=N4}
+C {devices/lab_pin.sym} 150 850 0 1 {name=l108 lab=VSS}
+C {devices/capa.sym} 300 820 0 0 {name=CW5 value=140f}
+C {devices/lab_pin.sym} 300 790 0 1 {name=l109 lab=N5}
+C {devices/lab_pin.sym} 300 850 0 1 {name=l110 lab=VSS}
+C {devices/capa.sym} 450 820 0 0 {name=CW6 value=140f}
+C {devices/lab_pin.sym} 450 790 0 1 {name=l111 lab=N6}
+C {devices/lab_pin.sym} 450 850 0 1 {name=l112 lab=VSS}
+C {devices/capa.sym} 600 820 0 0 {name=CW7 value=140f}
+C {devices/lab_pin.sym} 600 790 0 1 {name=l113 lab=N7}
+C {devices/lab_pin.sym} 600 850 0 1 {name=l114 lab=VSS}
+C {devices/capa.sym} 800 820 0 0 {name=CWA value=70f}
+C {devices/lab_pin.sym} 800 790 0 1 {name=l115 lab=A}
+C {devices/lab_pin.sym} 800 850 0 1 {name=l116 lab=VSS}
+C {devices/capa.sym} 950 820 0 0 {name=CWB value=70f}
+C {devices/lab_pin.sym} 950 790 0 1 {name=l117 lab=B}
+C {devices/lab_pin.sym} 950 850 0 1 {name=l118 lab=VSS}
+T {estimate: end wells, one pair device each} 800 870 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=MF1 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -280 70 0 1 {name=l501 lab=F1}
+C {devices/lab_pin.sym} -320 100 0 0 {name=l502 lab=VDD}
+C {devices/lab_pin.sym} -280 130 0 1 {name=l503 lab=IBIAS}
+C {devices/lab_pin.sym} -280 100 0 1 {name=l504 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -200 100 0 0 {name=MF2 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -180 70 0 1 {name=l505 lab=F2}
+C {devices/lab_pin.sym} -220 100 0 0 {name=l506 lab=VDD}
+C {devices/lab_pin.sym} -180 130 0 1 {name=l507 lab=F1}
+C {devices/lab_pin.sym} -180 100 0 1 {name=l508 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -100 100 0 0 {name=MF3 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 70 0 1 {name=l509 lab=F3}
+C {devices/lab_pin.sym} -120 100 0 0 {name=l510 lab=VDD}
+C {devices/lab_pin.sym} -80 130 0 1 {name=l511 lab=F2}
+C {devices/lab_pin.sym} -80 100 0 1 {name=l512 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 100 0 0 {name=MF4 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 70 0 1 {name=l513 lab=F4}
+C {devices/lab_pin.sym} -20 100 0 0 {name=l514 lab=VDD}
+C {devices/lab_pin.sym} 20 130 0 1 {name=l515 lab=F3}
+C {devices/lab_pin.sym} 20 100 0 1 {name=l516 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 100 0 0 {name=MF5 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 70 0 1 {name=l517 lab=F5}
+C {devices/lab_pin.sym} 80 100 0 0 {name=l518 lab=VDD}
+C {devices/lab_pin.sym} 120 130 0 1 {name=l519 lab=F4}
+C {devices/lab_pin.sym} 120 100 0 1 {name=l520 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 100 0 0 {name=MF6 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 70 0 1 {name=l521 lab=F6}
+C {devices/lab_pin.sym} 180 100 0 0 {name=l522 lab=VDD}
+C {devices/lab_pin.sym} 220 130 0 1 {name=l523 lab=F5}
+C {devices/lab_pin.sym} 220 100 0 1 {name=l524 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 100 0 0 {name=MF7 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 70 0 1 {name=l525 lab=F7}
+C {devices/lab_pin.sym} 280 100 0 0 {name=l526 lab=VDD}
+C {devices/lab_pin.sym} 320 130 0 1 {name=l527 lab=F6}
+C {devices/lab_pin.sym} 320 100 0 1 {name=l528 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 100 0 0 {name=MF8 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 70 0 1 {name=l529 lab=F8}
+C {devices/lab_pin.sym} 380 100 0 0 {name=l530 lab=VDD}
+C {devices/lab_pin.sym} 420 130 0 1 {name=l531 lab=F7}
+C {devices/lab_pin.sym} 420 100 0 1 {name=l532 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 100 0 0 {name=MF9 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 70 0 1 {name=l533 lab=F9}
+C {devices/lab_pin.sym} 480 100 0 0 {name=l534 lab=VDD}
+C {devices/lab_pin.sym} 520 130 0 1 {name=l535 lab=F8}
+C {devices/lab_pin.sym} 520 100 0 1 {name=l536 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 100 0 0 {name=MF10 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 70 0 1 {name=l537 lab=F10}
+C {devices/lab_pin.sym} 580 100 0 0 {name=l538 lab=VDD}
+C {devices/lab_pin.sym} 620 130 0 1 {name=l539 lab=F9}
+C {devices/lab_pin.sym} 620 100 0 1 {name=l540 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 100 0 0 {name=MF11 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 70 0 1 {name=l541 lab=F11}
+C {devices/lab_pin.sym} 680 100 0 0 {name=l542 lab=VDD}
+C {devices/lab_pin.sym} 720 130 0 1 {name=l543 lab=F10}
+C {devices/lab_pin.sym} 720 100 0 1 {name=l544 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 100 0 0 {name=MF12 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 70 0 1 {name=l545 lab=F12}
+C {devices/lab_pin.sym} 780 100 0 0 {name=l546 lab=VDD}
+C {devices/lab_pin.sym} 820 130 0 1 {name=l547 lab=F11}
+C {devices/lab_pin.sym} 820 100 0 1 {name=l548 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 900 100 0 0 {name=MF13 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 70 0 1 {name=l549 lab=F13}
+C {devices/lab_pin.sym} 880 100 0 0 {name=l550 lab=VDD}
+C {devices/lab_pin.sym} 920 130 0 1 {name=l551 lab=F12}
+C {devices/lab_pin.sym} 920 100 0 1 {name=l552 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 100 0 0 {name=MF14 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 70 0 1 {name=l553 lab=PG}
+C {devices/lab_pin.sym} 980 100 0 0 {name=l554 lab=VDD}
+C {devices/lab_pin.sym} 1020 130 0 1 {name=l555 lab=F13}
+C {devices/lab_pin.sym} 1020 100 0 1 {name=l556 lab=VSS}
