@@ -1,74 +1,0 @@
-* run at ff, 1.98 V, 70 C, res low, cap low
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_fet_ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_res_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/parameters_cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_global.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_fet.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_bjt.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_diodes.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_resistors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/continuous/models_capacitors.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff.spice
-.include /opt/pdk/sky130A/libs.tech/combined/corners/ff/specialized_cells.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low.spice
-.include /opt/pdk/sky130A/libs.tech/combined/rescap/res_low__cap_low__lin.spice
-.option seed=1 
-.temp 70
-.param vdd=1.98
-.include cells.spice
-.subckt boomr_element A B Z VDD VSS
-XMp1 M G A A sky130_fd_pr__pfet_01v8_lvt L=1 W=300 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMp2 M G B B sky130_fd_pr__pfet_01v8_lvt L=1 W=300 nf=30 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMn VDD M G G sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMnB G Z VSS VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=40 nf=2 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-XMpd VSS VSS Z Z sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'  ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-Cg G VSS 25f m=1
-Cm M VSS 10f m=1
-.ends
-VDD vdd 0 {vdd}
-VA1 a1 0 0.4005
-VB1 b1 0 0.3995
-BID1 vdd z1 I = 0.75u*(273.15+temper)/300.15
-X1 a1 b1 z1 vdd 0 boomr_element
-VA10 a10 0 0.4005
-VB10 b10 0 0.3995
-BID10 vdd z10 I = 0.075u*(273.15+temper)/300.15
-X10 a10 b10 z10 vdd 0 boomr_element
-BUT ut 0 V = 1.380649e-23*(273.15+temper)/1.602177e-19
-.control
-set num_threads=1
-op
-let ut = v(ut)
-let s = 5
-let id = 0.75u*ut/0.025864
-let vsg_pd1_v = v(z1)
-let vds_nb1_v = v(x1.g)
-let vsg_pair1_v = v(x1.m) - v(x1.g)
-let ifol1_na = @m.x1.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]*1e9
-let g1 = -i(VA1)/1m
-let gnorm1 = g1*ut/(s*id)
-let rt1_mohm = 16/(2*g1)/1e6
-print vsg_pd1_v vds_nb1_v vsg_pair1_v ifol1_na gnorm1 rt1_mohm
-let id = id/10
-let vsg_pd10_v = v(z10)
-let vds_nb10_v = v(x10.g)
-let vsg_pair10_v = v(x10.m) - v(x10.g)
-let ifol10_na = @m.x10.xmnb.msky130_fd_pr__nfet_01v8_lvt[id]*1e9
-let g10 = -i(VA10)/1m
-let gnorm10 = g10*ut/(s*id)
-let rt10_mohm = 16/(2*g10)/1e6
-print vsg_pd10_v vds_nb10_v vsg_pair10_v ifol10_na gnorm10 rt10_mohm
-.endc
-.param vdd=1.98
-.param MC_MM_SWITCH=0
-.param MC_PR_SWITCH=0
-.param corner_factor=1
-.param process_mc_factor=1
-.param mismatch_factor=1
-.param signoff_spare0=0 signoff_spare1=0 signoff_spare2=0 signoff_spare3=0 signoff_spare4=0 signoff_spare5=0 signoff_spare6=0 signoff_spare7=0 signoff_spare8=0 signoff_spare9=0 signoff_spare10=0 signoff_spare11=0 signoff_spare12=0 signoff_spare13=0 signoff_spare14=0 signoff_spare15=0 signoff_spare16=0 signoff_spare17=0 signoff_spare18=0 signoff_spare19=0 signoff_spare20=0 signoff_spare21=0 signoff_spare22=0 signoff_spare23=0 signoff_spare24=0 signoff_spare25=0 signoff_spare26=0 signoff_spare27=0 signoff_spare28=0 signoff_spare29=0 signoff_spare30=0 signoff_spare31=0 signoff_spare32=0 signoff_spare33=0 signoff_spare34=0 signoff_spare35=0 signoff_spare36=0 signoff_spare37=0 signoff_spare38=0 signoff_spare39=0 signoff_spare40=0 signoff_spare41=0 signoff_spare42=0 signoff_spare43=0 signoff_spare44=0 signoff_spare45=0 signoff_spare46=0 signoff_spare47=0 signoff_spare48=0 signoff_spare49=0 signoff_spare50=0 signoff_spare51=0 signoff_spare52=0 signoff_spare53=0 signoff_spare54=0 signoff_spare55=0 signoff_spare56=0 signoff_spare57=0 signoff_spare58=0 signoff_spare59=0 signoff_spare60=0 signoff_spare61=0 signoff_spare62=0 signoff_spare63=0 signoff_spare64=0 signoff_spare65=0 signoff_spare66=0 signoff_spare67=0 signoff_spare68=0 signoff_spare69=0 signoff_spare70=0 signoff_spare71=0 signoff_spare72=0 signoff_spare73=0 signoff_spare74=0 signoff_spare75=0 signoff_spare76=0 signoff_spare77=0 signoff_spare78=0 signoff_spare79=0 signoff_spare80=0 signoff_spare81=0 signoff_spare82=0 signoff_spare83=0 signoff_spare84=0 signoff_spare85=0 signoff_spare86=0 signoff_spare87=0 signoff_spare88=0 signoff_spare89=0 signoff_spare90=0 signoff_spare91=0 signoff_spare92=0 signoff_spare93=0 signoff_spare94=0 signoff_spare95=0 signoff_spare96=0 signoff_spare97=0 signoff_spare98=0 signoff_spare99=0
-.end
