@@ -9,8 +9,8 @@ X1 vdd_cell 0 sel iptat boomr_ptat
 
 * Load is the chain's PMOS reference diode, about 100 um2
 VOUT iptat load 0
-XLOAD load load vdd vdd sky130_fd_pr__pfet_01v8 L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+XLOAD load load vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
++ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 
 * OUTPUT HELD AT A FIXED VOLTAGE
 VSUP2 vdd2 0 dc {vdd}
@@ -56,88 +56,92 @@ VO1 out1 load1 0
 VO2 out2 load2 0
 VO3 out3 load3 0
 VO4 out4 load4 0
-XL1 load1 load1 ramp1 ramp1 sky130_fd_pr__pfet_01v8 L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-XL2 load2 load2 ramp2 ramp2 sky130_fd_pr__pfet_01v8 L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-XL3 load3 load3 ramp3 ramp3 sky130_fd_pr__pfet_01v8 L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
-XL4 load4 load4 ramp4 ramp4 sky130_fd_pr__pfet_01v8 L=5 W=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-+ nrd=0.0145 nrs=0.0145 sa=0 sb=0 sd=0
+XL1 load1 load1 ramp1 ramp1 sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
++ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
+XL2 load2 load2 ramp2 ramp2 sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
++ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
+XL3 load3 load3 ramp3 ramp3 sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
++ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
+XL4 load4 load4 ramp4 ramp4 sky130_fd_pr__pfet_01v8 L=1 W=100 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48
++ nrd=0.0029 nrs=0.0029 sa=0 sb=0 sd=0
 
 .control
 save all
 
 * OPERATING POINT, 10 MOHM THEN 1 MOHM
 op
-let iptat10_ua = -vout#branch*1e6
-let ir_over_ut10 = v(x1.source_2)/v(ut)
-let leak10 = vleak#branch*1e9
-let vdd_corner = v(vdd)
-alter vsel dc = $&vdd_corner
+let iptat = -vout#branch*1e6
+let ir_over_ut = v(x1.source_2)/v(ut)
+let leak = vleak#branch*1e9
+set iptat10_ua = $&iptat
+set ir_over_ut10 = $&ir_over_ut
+set leak10 = $&leak
+set vdd_corner = $&v(vdd)
+set ut_now = $&v(ut)
+alter vsel dc = $vdd_corner
 op
-let iptat1_ua = -vout#branch*1e6
-let ir_over_ut1 = v(x1.source_2)/v(ut)
-let leak1 = vleak#branch*1e9
-let idd_ua = vidd#branch*1e6
-let switch_ohm = v(x1.tap)/(iptat1_ua*1e-6)
-let ratio = iptat1_ua/iptat10_ua
-let ut_now = v(ut)
-let startup_leak_na = leak10
-if leak1 > leak10
-  let startup_leak_na = leak1
+let iptat = -vout#branch*1e6
+let ir_over_ut = v(x1.source_2)/v(ut)
+let leak = vleak#branch*1e9
+let idd = vidd#branch*1e6
+let switch = v(x1.tap)/(iptat*1e-6)
+let ratio = iptat/$iptat10_ua
+let worst = leak
+if $leak10 > leak
+  let worst = $leak10
 end
-echo "iptat1_ua = $&iptat1_ua"
-echo "iptat10_ua = $&iptat10_ua"
+set iptat1_ua = $&iptat
+echo "iptat1_ua = $iptat1_ua"
+echo "iptat10_ua = $iptat10_ua"
 echo "ratio = $&ratio"
-echo "ir_over_ut1 = $&ir_over_ut1"
-echo "ir_over_ut10 = $&ir_over_ut10"
-echo "startup_leak_na = $&startup_leak_na"
-echo "idd_ua = $&idd_ua"
-echo "switch_ohm = $&switch_ohm"
+echo "ir_over_ut1 = $&ir_over_ut"
+echo "ir_over_ut10 = $ir_over_ut10"
+echo "startup_leak_na = $&worst"
+echo "idd_ua = $&idd"
+echo "switch_ohm = $&switch"
 
 * OUTPUT RESISTANCE, 1 MOHM, NODE AT 1.0 AND 1.4 V
 dc vhold 1.0 1.4 0.4
 let held = -vhold#branch*1e6
-let iout_1v0_ua = held[0]
-let iout_1v4_ua = held[1]
-let rout_change_pct = (held[1]/held[0] - 1)*100
-echo "iout_1v0_ua = $&iout_1v0_ua"
-echo "iout_1v4_ua = $&iout_1v4_ua"
-echo "rout_change_pct = $&rout_change_pct"
+let change = (held[1]/held[0] - 1)*100
+let low = held[0]
+let high = held[1]
+echo "iout_1v0_ua = $&low"
+echo "iout_1v4_ua = $&high"
+echo "rout_change_pct = $&change"
 
 * SUPPLY, 1.62 TO 1.98 V, BOTH RANGES
 dc vsup 1.62 1.98 0.36
-let supply1 = -vout#branch
-let vdd_change1_pct = (supply1[1]/supply1[0] - 1)*100
+let supply = -vout#branch
+let change = (supply[1]/supply[0] - 1)*100
+echo "vdd_change1_pct = $&change"
 alter vsel dc = 0
 dc vsup 1.62 1.98 0.36
-let supply10 = -vout#branch
-let vdd_change10_pct = (supply10[1]/supply10[0] - 1)*100
-echo "vdd_change1_pct = $&vdd_change1_pct"
-echo "vdd_change10_pct = $&vdd_change10_pct"
+let supply = -vout#branch
+let change = (supply[1]/supply[0] - 1)*100
+echo "vdd_change10_pct = $&change"
 
 * INVERSION COEFFICIENT FROM THE REPLICAS
 * n from the steepest ln(I) slope, I_spec from the steepest sqrt(I) slope.
 dc vng 0 1.5 0.002
-let ncur = -vnd#branch
-let nslope = deriv(ln(ncur))
-let nroot = deriv(sqrt(ncur))
-let n_core = 1/(vecmax(nslope)*ut_now)
-let ispec_core = (2*n_core*ut_now*vecmax(nroot))^2
-let ic_core = iptat1_ua*1e-6/ispec_core
-let ic_core10 = iptat10_ua*1e-6/ispec_core
-echo "ic_core = $&ic_core"
-echo "ic_core10 = $&ic_core10"
-echo "n_core = $&n_core"
-dc vpg 0 $&vdd_corner 0.002
-let pcur = vpd#branch
-let pslope = deriv(ln(pcur))
-let proot = deriv(sqrt(pcur))
-let n_mirror = -1/(vecmin(pslope)*ut_now)
-let ispec_mirror = (2*n_mirror*ut_now*vecmin(proot))^2
-let ic_mirror = iptat1_ua*1e-6/ispec_mirror
-echo "ic_mirror = $&ic_mirror"
+let current = -vnd#branch
+let slope = deriv(ln(current))
+let root = deriv(sqrt(current))
+let n = 1/(vecmax(slope)*$ut_now)
+let ispec = (2*n*$ut_now*vecmax(root))^2
+let ic = $iptat1_ua*1e-6/ispec
+let ic10 = $iptat10_ua*1e-6/ispec
+echo "ic_core = $&ic"
+echo "ic_core10 = $&ic10"
+echo "n_core = $&n"
+dc vpg 0 $vdd_corner 0.002
+let current = vpd#branch
+let slope = deriv(ln(current))
+let root = deriv(sqrt(current))
+let n = -1/(vecmin(slope)*$ut_now)
+let ispec = (2*n*$ut_now*vecmin(root))^2
+let ic = $iptat1_ua*1e-6/ispec
+echo "ic_mirror = $&ic"
 
 * START-UP AND RANGE SWITCH
 tran 0.1u 1.6m 0 2u
@@ -147,19 +151,19 @@ meas tran start3 find vo3#branch at=1.6m
 meas tran start4 find vo4#branch at=1.6m
 meas tran switched1 find vout#branch at=0.95m
 meas tran switched10 find vout#branch at=1.6m
-let error1 = abs(-start1*1e6/iptat10_ua - 1)
-let error2 = abs(-start2*1e6/iptat1_ua - 1)
-let error3 = abs(-start3*1e6/iptat10_ua - 1)
-let error4 = abs(-start4*1e6/iptat1_ua - 1)
+let error1 = abs(-start1*1e6/$iptat10_ua - 1)
+let error2 = abs(-start2*1e6/$iptat1_ua - 1)
+let error3 = abs(-start3*1e6/$iptat10_ua - 1)
+let error4 = abs(-start4*1e6/$iptat1_ua - 1)
 let startup_ok = 0
 if error1 < 0.02 & error2 < 0.02 & error3 < 0.02 & error4 < 0.02
   let startup_ok = 1
 end
-let switch_error1_pct = (-switched1*1e6/iptat1_ua - 1)*100
-let switch_error10_pct = (-switched10*1e6/iptat10_ua - 1)*100
+let switch1 = (-switched1*1e6/$iptat1_ua - 1)*100
+let switch10 = (-switched10*1e6/$iptat10_ua - 1)*100
 echo "startup_ok = $&startup_ok"
-echo "switch_error1_pct = $&switch_error1_pct"
-echo "switch_error10_pct = $&switch_error10_pct"
+echo "switch_error1_pct = $&switch1"
+echo "switch_error10_pct = $&switch10"
 .endc
 
 .end

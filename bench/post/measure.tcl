@@ -163,7 +163,7 @@ proc measure::fourier_thd {path node} {
     set text [read $channel]
     close $channel
 
-    set pattern "Fourier analysis for [string tolower $node]:"
+    set pattern "fourier analysis for [string tolower $node]:"
     set start [string first $pattern [string tolower $text]]
     if {$start < 0} {
         error "measure: no fourier analysis of $node in $path"
@@ -181,4 +181,153 @@ proc measure::fourier_thd {path node} {
 
 proc measure::print {name value} {
     puts [format "%s = %.6g" $name $value]
+}
+
+# FREQUENCY RESPONSE
+# Low-frequency value, -3 dB bandwidth and peaking of a magnitude response.
+# The response must start flat at its first point and fall through -3 dB.
+proc measure::response {freqs mags} {
+    if {[llength $freqs] < 3 || [llength $freqs] != [llength $mags]} {
+        error "measure: a response needs matching frequency and magnitude lists"
+    }
+    set reference [lindex $mags 0]
+    if {$reference <= 0.0} {
+        error "measure: the response starts at zero"
+    }
+    set peak $reference
+    foreach m $mags {
+        if {$m > $peak} {set peak $m}
+    }
+    set target [expr {$reference / sqrt(2.0)}]
+    set bandwidth ""
+    set previous_f [lindex $freqs 0]
+    set previous_m $reference
+    foreach f [lrange $freqs 1 end] m [lrange $mags 1 end] {
+        if {$previous_m >= $target && $m < $target} {
+            # log-log interpolation between the two points
+            set fraction [expr {log($target / $previous_m) / log($m / $previous_m)}]
+            set bandwidth [expr {$previous_f * pow($f / $previous_f, $fraction)}]
+            break
+        }
+        set previous_f $f
+        set previous_m $m
+    }
+    if {$bandwidth eq ""} {
+        error "measure: the response never falls 3 dB below its start"
+    }
+    return [list $reference $bandwidth [expr {20.0 * log10($peak / $reference)}]]
+}
+
+# LOOP GAIN
+# Phase margin in degrees of a loop gain T given as real and imaginary parts,
+# positive at low frequency, at its first fall through unity.
+proc measure::phase_margin {freqs reals imags} {
+    if {[llength $freqs] < 2 || [llength $freqs] != [llength $reals] || [llength $freqs] != [llength $imags]} {
+        error "measure: a loop gain needs matching frequency, real and imaginary lists"
+    }
+    set pi [expr {acos(-1.0)}]
+    set previous_phase ""
+    set unwrapped {}
+    set magnitudes {}
+    foreach re $reals im $imags {
+        set phase [expr {atan2($im, $re) * 180.0 / $pi}]
+        if {$previous_phase ne ""} {
+            while {$phase - $previous_phase > 180.0} {set phase [expr {$phase - 360.0}]}
+            while {$phase - $previous_phase < -180.0} {set phase [expr {$phase + 360.0}]}
+        }
+        lappend unwrapped $phase
+        lappend magnitudes [expr {hypot($re, $im)}]
+        set previous_phase $phase
+    }
+    if {[lindex $magnitudes 0] <= 1.0} {
+        error "measure: the loop gain starts below unity"
+    }
+    if {abs([lindex $unwrapped 0]) > 45.0} {
+        error "measure: the loop gain is not positive at low frequency"
+    }
+    for {set k 1} {$k < [llength $freqs]} {incr k} {
+        set m0 [lindex $magnitudes [expr {$k - 1}]]
+        set m1 [lindex $magnitudes $k]
+        if {$m0 >= 1.0 && $m1 < 1.0} {
+            set fraction [expr {log($m0) / log($m0 / $m1)}]
+            set p0 [lindex $unwrapped [expr {$k - 1}]]
+            set p1 [lindex $unwrapped $k]
+            set crossing [expr {$p0 + $fraction * ($p1 - $p0)}]
+            return [expr {180.0 + $crossing}]
+        }
+    }
+    error "measure: the loop gain never falls through unity"
+}
+
+# SETTLING
+# Time after which a waveform stays within a relative band around its target.
+proc measure::settle_time {times values target tolerance} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: settling needs matching time and value lists"
+    }
+    set band [expr {abs($target) * $tolerance}]
+    if {abs([lindex $values end] - $target) > $band} {
+        error "measure: the waveform ends outside the band"
+    }
+    set settled [lindex $times 0]
+    foreach t $times v $values {
+        if {abs($v - $target) > $band} {
+            set settled $t
+        }
+    }
+    return $settled
+}
+
+# RUN LOG
+# Value of a figure that the deck printed as "name = number".
+proc measure::log_value {path name} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set found ""
+    foreach line [split $text \n] {
+        if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
+            set found $value
+        }
+    }
+    if {$found eq ""} {
+        error "measure: $name is not in $path"
+    }
+    if {![string is double -strict $found]} {
+        error "measure: $name in $path is '$found', not a number"
+    }
+    return [expr {double($found)}]
+}
+
+# Magnitude of one harmonic from ngspice's fourier table for a node.
+proc measure::fourier_harmonic {path node harmonic} {
+    if {![file readable $path]} {
+        error "measure: cannot read $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set pattern "fourier analysis for [string tolower $node]:"
+    set inside 0
+    foreach line $lines {
+        if {[string first $pattern [string tolower $line]] >= 0} {
+            set inside 1
+            continue
+        }
+        if {!$inside} continue
+        if {[string match -nocase "*fourier analysis for*" $line]} break
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] >= 3 && [lindex $fields 0] eq $harmonic} {
+            set magnitude [lindex $fields 2]
+            if {![string is double -strict $magnitude]} {
+                error "measure: harmonic $harmonic of $node in $path is not a number"
+            }
+            return [expr {double($magnitude)}]
+        }
+    }
+    error "measure: no harmonic $harmonic of $node in $path"
 }

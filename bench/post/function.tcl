@@ -1,0 +1,26 @@
+# Worst transimpedance error in percent of the function bench's two ranges,
+# from the settled OUT that it printed at each current.
+source [file join [file dirname [info script]] measure.tcl]
+
+proc function_error {out10_lo out10_hi out1_lo out1_hi} {
+    set tz10 [expr {($out10_hi - $out10_lo) / 40e-9}]
+    set tz1 [expr {($out1_hi - $out1_lo) / 400e-9}]
+    set error10 [expr {100.0 * abs($tz10 / 10e6 - 1.0)}]
+    set error1 [expr {100.0 * abs($tz1 / 1e6 - 1.0)}]
+    return [expr {max($error10, $error1)}]
+}
+
+proc function_figures {log} {
+    set values {}
+    foreach name {out10_lo_v out10_hi_v out1_lo_v out1_hi_v} {
+        lappend values [measure::log_value $log $name]
+    }
+    measure::print err_pct [function_error {*}$values]
+}
+
+if {[info exists argv0] && [file tail $argv0] eq "function.tcl"} {
+    if {[catch {function_figures [file join $env(SIGNOFF_DIR) run.log]} message]} {
+        puts stderr $message
+        exit 1
+    }
+}
