@@ -11,14 +11,14 @@ C {devices/iopin.sym} -400 -240 0 0 {name=p3 lab=VREF}
 C {devices/ipin.sym} -400 -210 0 0 {name=p4 lab=SEL1M}
 C {devices/iopin.sym} -400 -180 0 0 {name=p5 lab=VDD}
 C {devices/iopin.sym} -400 -150 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C10 model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C10 model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 -30 0 1 {name=l1 lab=IN}
 C {devices/lab_pin.sym} 0 30 0 1 {name=l2 lab=OUT}
-T {0.40 pF, always in; top plate on IN, bottom plate on the driven OUT} 20 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1A model=cap_mim_m3_1 W=12 L=12 MF=1 spiceprefix=X}
+T {0.82 pF, always in; top plate on IN, bottom plate on the driven OUT; below 0.8 pF the chain's ladder peaks on 10 Mohm at fast_hot} 20 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 200 0 0 {name=C1A model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 170 0 1 {name=l3 lab=X}
 C {devices/lab_pin.sym} 0 230 0 1 {name=l4 lab=OUT}
-T {0.30 pF more on the 1 Mohm range (0.70 pF in all)} 20 180 0 0 0.2 0.2 {}
+T {0.10 pF more on the 1 Mohm range (0.92 pF in all)} 20 180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 200 0 0 {name=MS1 W=2 L=0.15 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

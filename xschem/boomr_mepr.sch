@@ -12,7 +12,7 @@ C {devices/iopin.sym} -400 -340 0 0 {name=p3 lab=IBIAS}
 C {devices/iopin.sym} -400 -310 0 0 {name=p4 lab=VDD}
 C {devices/iopin.sym} -400 -280 0 0 {name=p5 lab=VSS}
 T {BIAS DISTRIBUTION} -400 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MR W=280 L=1 nf=28 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -300 -100 0 0 {name=MR W=320 L=1 nf=32 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1470 380 0 1 {name=l97 lab=Z8}
 C {devices/lab_pin.sym} 1430 350 0 0 {name=l98 lab=PG}
 C {devices/lab_pin.sym} 1470 320 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 1470 350 0 1 {name=l100 lab=VDD}
-T {outputs at 0.36 of the reference (I_D = 0.75 uA on 1 Mohm), weak inversion} -300 260 0 0 0.2 0.2 {}
+T {outputs at 0.3125 of the reference (I_D = 0.62 uA on 1 Mohm), weak inversion; the ratio sets tz1 at tt} -300 260 0 0 0.2 0.2 {}
 T {ESTIMATED LOADS} -400 700 0 0 0.2 0.2 {}
 T {estimate: junction n-well of two pair devices (Mp2 of one element, Mp1 of the next), about 1100 um^2 with margins} -400 730 0 0 0.2 0.2 {}
 C {devices/capa.sym} -300 820 0 0 {name=CW1 value=140f}

@@ -47,7 +47,7 @@ C {devices/lab_pin.sym} 600 -700 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 640 -730 0 1 {name=l7 lab=TAIL}
 C {devices/lab_pin.sym} 640 -700 0 1 {name=l8 lab=VDD}
 T {matched to M1} 600 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 -700 0 0 {name=M3
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -700 0 0 {name=M3
 W=40
 L=4
 nf=4
@@ -58,7 +58,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 -730 0 1 {name=l9 lab=D1}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 1020 -700 0 0 {name=l10 lab=D1}
 C {devices/lab_pin.sym} 1060 -670 0 1 {name=l11 lab=S3}
 C {devices/lab_pin.sym} 1060 -700 0 1 {name=l12 lab=VSS}
 T {load mirror, weak inversion with RS3 below so its flicker noise is divided by 1+gm*R} 1020 -655 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 -700 0 0 {name=M4
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -700 0 0 {name=M4
 W=40
 L=4
 nf=4
@@ -77,7 +77,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1480 -730 0 1 {name=l13 lab=D2}

@@ -490,7 +490,7 @@ C {devices/lab_pin.sym} 3020 -1000 0 1 {name=p100 sig_type=std_logic lab=VSS}
 T {opens the PMOS cascodes} 2960 -955 0 0 0.2 0.2 {}
 T {R_REF} 0 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -150 0 0 {name=RC
-L=6.5
+L=7.4
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
@@ -597,7 +597,7 @@ C {devices/lab_pin.sym} 320 120 0 1 {name=p134 sig_type=std_logic lab=tap}
 C {devices/lab_pin.sym} 320 180 0 1 {name=p135 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 150 0 0 {name=p136 sig_type=std_logic lab=SEL1M}
 C {devices/lab_pin.sym} 320 150 0 1 {name=p137 sig_type=std_logic lab=VSS}
-T {about 20 ohm at slow_cold, 0.07% of the unit} 260 195 0 0 0.2 0.2 {}
+T {about 25 ohm at the corners, below 0.1% of a unit} 260 195 0 0 0.2 0.2 {}
 T {WIRE LOADS} 1500 100 0 0 0.2 0.2 {}
 C {devices/capa.sym} 1500 250 0 0 {name=C1
 m=1

@@ -1,0 +1,182 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root bench post measure.tcl]
+source [file join $root bench post function.tcl]
+source [file join $root bench post loop.tcl]
+source [file join $root bench post element.tcl]
+
+proc near {value expected tolerance} {
+    expr {abs($value - $expected) <= $tolerance * abs($expected)}
+}
+
+# DATA FILES
+test rows-missing {a missing file fails} -body {
+    measure::read_rows [file join $cases no_such_file.dat]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test rows-ragged {a row of another width fails} -body {
+    measure::read_rows [file join $cases rows_garbled.dat]
+} -returnCodes error -match glob -result {*has 3 fields, expected 2*}
+
+test rows-text {a word among the numbers fails} -body {
+    measure::read_rows [file join $cases rows_text.dat]
+} -returnCodes error -match glob -result {*'abc' is not a number*}
+
+# LEAST SQUARES
+test polyfit-cubic {a cubic is recovered} -body {
+    set xs {}
+    set ys {}
+    for {set k 0} {$k <= 20} {incr k} {
+        set x [expr {$k / 10.0}]
+        lappend xs $x
+        lappend ys [expr {0.5 - 2.0 * $x + 0.3 * $x * $x + 0.05 * $x * $x * $x}]
+    }
+    lassign [measure::polyfit $xs $ys 3] c0 c1 c2 c3
+    list [near $c0 0.5 1e-6] [near $c1 -2.0 1e-6] [near $c2 0.3 1e-6] [near $c3 0.05 1e-6]
+} -result {1 1 1 1}
+
+test polyfit-short {too few points fail} -body {
+    measure::polyfit {1 2} {1 2} 3
+} -returnCodes error -match glob -result {*needs at least 4 points*}
+
+# HARMONICS
+# y = x + 0.1 x^2 driven by 0.5 + 0.2 sin: HD2 0.002 over a fundamental of 0.22
+test static-thd {second harmonic of a square term} -body {
+    near [measure::static_thd {0.0 1.0 0.1} 0.5 0.2] 0.90909 1e-3
+} -result 1
+
+test fourier-thd {THD is read for the named node} -body {
+    measure::fourier_thd [file join $cases fourier.log] v(out10)
+} -result 2.64376
+
+test fourier-thd-other-node {the second table is not taken for the first} -body {
+    measure::fourier_thd [file join $cases fourier.log] lag8
+} -result 3.96926
+
+test fourier-thd-missing-node {a node with no table fails} -body {
+    measure::fourier_thd [file join $cases fourier.log] v(in10)
+} -returnCodes error -match glob -result {*no fourier analysis of v(in10)*}
+
+test fourier-thd-garbled {a THD that is not a number fails} -body {
+    measure::fourier_thd [file join $cases fourier_garbled.log] v(out10)
+} -returnCodes error -match glob -result {*gives no THD*}
+
+test fourier-harmonic {magnitude of the first harmonic of the second table} -body {
+    measure::fourier_harmonic [file join $cases fourier.log] lag8 1
+} -result 0.00425786224
+
+test fourier-harmonic-garbled {a magnitude that is not a number fails} -body {
+    measure::fourier_harmonic [file join $cases fourier_garbled.log] v(out10) 1
+} -returnCodes error -match glob -result {*is not a number*}
+
+# FREQUENCY RESPONSE
+# second order with Q = 1: peaking 1.2494 dB, -3 dB at 1.2720 f0
+proc second_order {f0 q} {
+    set freqs {}
+    set mags {}
+    for {set k 0} {$k <= 400} {incr k} {
+        set f [expr {$f0 * pow(10.0, -3.0 + $k / 100.0)}]
+        set u [expr {$f / $f0}]
+        lappend freqs $f
+        lappend mags [expr {1.0 / sqrt(pow(1.0 - $u * $u, 2) + pow($u / $q, 2))}]
+    }
+    list $freqs $mags
+}
+
+test response-second-order {bandwidth and peaking of Q = 1} -body {
+    lassign [second_order 1e5 1.0] freqs mags
+    lassign [measure::response $freqs $mags] dc bandwidth peak
+    list [near $dc 1.0 1e-6] [near $bandwidth 1.2720e5 2e-3] [near $peak 1.2494 2e-3]
+} -result {1 1 1}
+
+test response-flat {a response that never falls fails} -body {
+    measure::response {1 10 100} {1 1 1}
+} -returnCodes error -match glob -result {*never falls 3 dB*}
+
+# LOOP GAIN
+# 1000 with poles at 1 kHz and 1 MHz: phase margin 51.90 deg
+test phase-margin-two-pole {known two-pole loop} -body {
+    set pi [expr {acos(-1.0)}]
+    set freqs {}
+    set reals {}
+    set imags {}
+    for {set k 0} {$k <= 600} {incr k} {
+        set f [expr {pow(10.0, 1.0 + $k / 100.0)}]
+        set a1 [expr {$f / 1e3}]
+        set a2 [expr {$f / 1e6}]
+        # 1000 / ((1 + j a1)(1 + j a2))
+        set dr [expr {1.0 - $a1 * $a2}]
+        set di [expr {$a1 + $a2}]
+        set d [expr {$dr * $dr + $di * $di}]
+        lappend freqs $f
+        lappend reals [expr {1000.0 * $dr / $d}]
+        lappend imags [expr {-1000.0 * $di / $d}]
+    }
+    near [measure::phase_margin $freqs $reals $imags] 51.900 2e-3
+} -result 1
+
+test phase-margin-inverted {a loop gain of the wrong sign fails} -body {
+    measure::phase_margin {1 10 100} {-10 -5 -0.1} {0 0 0}
+} -returnCodes error -match glob -result {*not positive*}
+
+test loop-tian-known {Tian's method on a known ngspice loop} -setup {
+    set folder [makeDirectory loop_known]
+    file copy -force [file join $cases loop_known.spice] $folder
+} -body {
+    set here [pwd]
+    cd $folder
+    exec ngspice -b loop_known.spice > ngspice.log 2>@1
+    cd $here
+    lassign [loop_gain [file join $folder loop_known_v.dat] [file join $folder loop_known_i.dat]] freqs reals imags
+    near [measure::phase_margin $freqs $reals $imags] 67.427 2e-3
+} -cleanup {
+    cd $here
+    removeDirectory loop_known
+} -result 1
+
+# SETTLING
+# 1 - exp(-t/1 ms) stays within 1% after 4.605 ms
+test settle-exponential {settling of an exponential} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 10000} {incr k} {
+        set t [expr {$k * 1e-6}]
+        lappend times $t
+        lappend values [expr {1.0 - exp(-$t / 1e-3)}]
+    }
+    near [measure::settle_time $times $values 1.0 0.01] 4.605e-3 1e-3
+} -result 1
+
+test settle-never {a waveform that ends outside the band fails} -body {
+    measure::settle_time {0 1 2} {0 0.5 0.9} 1.0 0.01
+} -returnCodes error -match glob -result {*ends outside the band*}
+
+# RUN LOG AND FUNCTION ERROR
+test log-value {a printed figure is read} -body {
+    measure::log_value [file join $cases function.log] out1_hi_v
+} -result 0.84
+
+test log-value-missing {a figure that was not printed fails} -body {
+    measure::log_value [file join $cases function.log] out1_mid_v
+} -returnCodes error -match glob -result {*not in*}
+
+test function-error-exact {exact gains on both ranges give zero} -body {
+    expr {[function_error 0.45 0.85 0.45 0.85] < 1e-9}
+} -result 1
+
+test function-error-order-a {worse range first} -body {
+    near [function_error 0.45 0.81 0.45 0.85] 10.0 1e-9
+} -result 1
+
+test function-error-order-b {worse range second} -body {
+    near [function_error 0.45 0.85 0.45 0.77] 20.0 1e-9
+} -result 1
+
+test function-error-sign {a gain twice too high is 100%} -body {
+    near [function_error 0.45 1.25 0.45 0.85] 100.0 1e-9
+} -result 1
+
+cleanupTests
