@@ -48,8 +48,12 @@ foreach range 1 10
     end
   end
   let ifol = ifol*1e9
+  let vds_nb_ut = vds_nb/ut
+  let vsd_pd_ut = vsd_pd/ut
   echo "vds_nb_min{$range}_v = $&vds_nb"
   echo "vsd_pd_min{$range}_v = $&vsd_pd"
+  echo "vds_nb_min{$range}_ut = $&vds_nb_ut"
+  echo "vsd_pd_min{$range}_ut = $&vsd_pd_ut"
   echo "ifol_min{$range}_na = $&ifol"
 
   let id = @m.x{$range}c.xchain.xe1.xmpd.msky130_fd_pr__pfet_01v8_lvt[id]

@@ -32,16 +32,18 @@ X4 vdd4 0 inp out4 out4 boomr_ota
 Cload4 out4 0 6p
 
 .control
-save all
 
 * OPERATING POINT
 op
 let idd_ua = -i(vdd) * 1e6
 let vos_mv = (v(out) - 0.4) * 1e3
 echo "idd_ua = $&idd_ua"
+set iddop = "$&idd_ua"
 echo "vos_mv = $&vos_mv"
 
 * LOOP GAIN
+* GBW is |A|*f at 100 kHz, in the single-pole region, because the RZ zero
+* lifts the crossover fu above gm1/Cc and the channel's loop sees gm1/Cc.
 ac dec 20 1 1G
 let loop = -v(out) / v(inm)
 let loop_db = db(loop)
@@ -62,7 +64,6 @@ noise v(out) vin dec 10 1k 100k
 setplot noise1
 let noise_nv = inoise_spectrum[10] * 1e9
 echo "noise_nv = $&noise_nv"
-setplot ac1
 
 * OUTPUT RANGE SWEEP
 * The range is where the open-loop gain stays within 20 dB of a0_db.
@@ -97,30 +98,35 @@ end
 echo "a_range_db = $amin"
 
 * START-UP
-* A pass needs each buffer within 20 mV of 0.4 V, its PB node within 20 mV
-* of the DC solution and the start-up node SX below 0.15 V, so MS2 is off.
-setplot op1
-let pb_dc = v(x1.pb)
-set pbdc = "$&pb_dc"
+* A pass needs each buffer within 20 mV of 0.4 V, its supply current within
+* 20% of the DC solution and the start-up node SX below 0.15 V, so MS2 is off.
+* PB is not compared because every instance draws its own mismatch.
+* The 1 GH chokes and 1 F capacitors are made small first, since they
+* otherwise hold the time step near 15 ns once the ramp ends, and only the
+* start-up nodes are saved.
+alter vset dc = 0.7
+alter lfb = 1n
+alter lfb2 = 1n
+alter cfb = 1p
+alter cfb2 = 1p
+save v(out3) v(out4) v(x3.sx) v(x4.sx) i(vdd3) i(vdd4)
 tran 0.1u 1.2m 0 2u
 meas tran out_fast find v(out3) at=100u
-meas tran pb_fast find v(x3.pb) at=100u
+meas tran idd_fast find i(vdd3) at=100u
 meas tran sx_fast find v(x3.sx) at=100u
 meas tran out_slow find v(out4) at=1.2m
-meas tran pb_slow find v(x4.pb) at=1.2m
+meas tran idd_slow find i(vdd4) at=1.2m
 meas tran sx_slow find v(x4.sx) at=1.2m
 let startup_ok = 1
 if abs(out_fast - 0.4) > 0.02 or abs(out_slow - 0.4) > 0.02
   let startup_ok = 0
 end
-if abs(pb_fast - $pbdc) > 0.02 or abs(pb_slow - $pbdc) > 0.02
+if abs(idd_fast * 1e6 + $iddop) > 0.2 * $iddop or abs(idd_slow * 1e6 + $iddop) > 0.2 * $iddop
   let startup_ok = 0
 end
 if sx_fast > 0.15 or sx_slow > 0.15
   let startup_ok = 0
 end
 echo "startup_ok = $&startup_ok"
-echo "sx_fast_v = $&sx_fast"
-echo "sx_slow_v = $&sx_slow"
 .endc
 .end
