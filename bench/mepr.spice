@@ -11,6 +11,7 @@ X10 a b10 ib10 vdd 0 boomr_mepr
 
 * small-signal bias current for the filter corner
 IAC ib1 0 0 ac 1n
+IAC10 ib10 0 0 ac 0.1n
 
 .control
 set num_threads=1
@@ -29,8 +30,11 @@ let vsd_pd_min = vecmin(v(x1.z1))
 print vsd_pd_min
 ac dec 20 1 1meg
 let h = abs(v(x1.pg)/v(ib1))
+let h10 = abs(v(x10.pg)/v(ib10))
 let h0 = h[0]
 meas ac filter_hz when h=h0/sqrt(2) fall=1
-print filter_hz
+let h100 = h10[0]
+meas ac filter10_hz when h10=h100/sqrt(2) fall=1
+print filter_hz filter10_hz
 .endc
 .end

@@ -30,7 +30,7 @@ C {devices/lab_pin.sym} 1380 100 0 0 {name=l26 lab=PG}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l27 lab=VSS}
 C {devices/lab_pin.sym} 1420 100 0 1 {name=l28 lab=VSS}
 T {filter capacitor, 2400 um^2 of gate; with the output gates the corner is below 1 kHz} 1440 60 0 0 0.2 0.2 {}
-T {filter resistor, fourteen long lvt NMOS in triode; IBIAS sits 0.6 to 1.1 V, where a PMOS is nearly off at slow_cold} -300 160 0 0 0.2 0.2 {}
+T {filter resistor, fourteen long lvt transmission gates in triode; IBIAS sits 0.6 to 1.6 V, and the NMOS carries the low end, the PMOS the high end} -300 160 0 0 0.2 0.2 {}
 T {ELEMENTS} -400 300 0 0 0.2 0.2 {}
 C {boomr_element.sym} -300 500 0 0 {name=xe1}
 C {devices/lab_pin.sym} -380 480 0 0 {name=l29 lab=A}
@@ -287,3 +287,115 @@ C {devices/lab_pin.sym} 1020 70 0 1 {name=l553 lab=PG}
 C {devices/lab_pin.sym} 980 100 0 0 {name=l554 lab=VDD}
 C {devices/lab_pin.sym} 1020 130 0 1 {name=l555 lab=F13}
 C {devices/lab_pin.sym} 1020 100 0 1 {name=l556 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -300 0 0 0 {name=MFP1 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -280 30 0 1 {name=l701 lab=F1}
+C {devices/lab_pin.sym} -320 0 0 0 {name=l702 lab=VSS}
+C {devices/lab_pin.sym} -280 -30 0 1 {name=l703 lab=IBIAS}
+C {devices/lab_pin.sym} -280 0 0 1 {name=l704 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -200 0 0 0 {name=MFP2 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -180 30 0 1 {name=l705 lab=F2}
+C {devices/lab_pin.sym} -220 0 0 0 {name=l706 lab=VSS}
+C {devices/lab_pin.sym} -180 -30 0 1 {name=l707 lab=F1}
+C {devices/lab_pin.sym} -180 0 0 1 {name=l708 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} -100 0 0 0 {name=MFP3 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -80 30 0 1 {name=l709 lab=F3}
+C {devices/lab_pin.sym} -120 0 0 0 {name=l710 lab=VSS}
+C {devices/lab_pin.sym} -80 -30 0 1 {name=l711 lab=F2}
+C {devices/lab_pin.sym} -80 0 0 1 {name=l712 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MFP4 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 30 0 1 {name=l713 lab=F4}
+C {devices/lab_pin.sym} -20 0 0 0 {name=l714 lab=VSS}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l715 lab=F3}
+C {devices/lab_pin.sym} 20 0 0 1 {name=l716 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 0 0 0 {name=MFP5 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 120 30 0 1 {name=l717 lab=F5}
+C {devices/lab_pin.sym} 80 0 0 0 {name=l718 lab=VSS}
+C {devices/lab_pin.sym} 120 -30 0 1 {name=l719 lab=F4}
+C {devices/lab_pin.sym} 120 0 0 1 {name=l720 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 0 0 0 {name=MFP6 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 220 30 0 1 {name=l721 lab=F6}
+C {devices/lab_pin.sym} 180 0 0 0 {name=l722 lab=VSS}
+C {devices/lab_pin.sym} 220 -30 0 1 {name=l723 lab=F5}
+C {devices/lab_pin.sym} 220 0 0 1 {name=l724 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 0 0 0 {name=MFP7 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 320 30 0 1 {name=l725 lab=F7}
+C {devices/lab_pin.sym} 280 0 0 0 {name=l726 lab=VSS}
+C {devices/lab_pin.sym} 320 -30 0 1 {name=l727 lab=F6}
+C {devices/lab_pin.sym} 320 0 0 1 {name=l728 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MFP8 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 30 0 1 {name=l729 lab=F8}
+C {devices/lab_pin.sym} 380 0 0 0 {name=l730 lab=VSS}
+C {devices/lab_pin.sym} 420 -30 0 1 {name=l731 lab=F7}
+C {devices/lab_pin.sym} 420 0 0 1 {name=l732 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 0 0 0 {name=MFP9 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 520 30 0 1 {name=l733 lab=F9}
+C {devices/lab_pin.sym} 480 0 0 0 {name=l734 lab=VSS}
+C {devices/lab_pin.sym} 520 -30 0 1 {name=l735 lab=F8}
+C {devices/lab_pin.sym} 520 0 0 1 {name=l736 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 0 0 0 {name=MFP10 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 620 30 0 1 {name=l737 lab=F10}
+C {devices/lab_pin.sym} 580 0 0 0 {name=l738 lab=VSS}
+C {devices/lab_pin.sym} 620 -30 0 1 {name=l739 lab=F9}
+C {devices/lab_pin.sym} 620 0 0 1 {name=l740 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 0 0 0 {name=MFP11 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 30 0 1 {name=l741 lab=F11}
+C {devices/lab_pin.sym} 680 0 0 0 {name=l742 lab=VSS}
+C {devices/lab_pin.sym} 720 -30 0 1 {name=l743 lab=F10}
+C {devices/lab_pin.sym} 720 0 0 1 {name=l744 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MFP12 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 820 30 0 1 {name=l745 lab=F12}
+C {devices/lab_pin.sym} 780 0 0 0 {name=l746 lab=VSS}
+C {devices/lab_pin.sym} 820 -30 0 1 {name=l747 lab=F11}
+C {devices/lab_pin.sym} 820 0 0 1 {name=l748 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=MFP13 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 920 30 0 1 {name=l749 lab=F13}
+C {devices/lab_pin.sym} 880 0 0 0 {name=l750 lab=VSS}
+C {devices/lab_pin.sym} 920 -30 0 1 {name=l751 lab=F12}
+C {devices/lab_pin.sym} 920 0 0 1 {name=l752 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 0 0 0 {name=MFP14 W=0.42 L=20 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1020 30 0 1 {name=l753 lab=PG}
+C {devices/lab_pin.sym} 980 0 0 0 {name=l754 lab=VSS}
+C {devices/lab_pin.sym} 1020 -30 0 1 {name=l755 lab=F13}
+C {devices/lab_pin.sym} 1020 0 0 1 {name=l756 lab=VDD}
