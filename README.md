@@ -1,0 +1,94 @@
+# BOOMR
+
+BOOMR is a dual-range photocurrent readout for the monitor photodiodes of an optical transceiver lane, in SKY130 at 1.8 V. It converts a few nanoamps to half a microamp into a voltage with 1 Mohm or 10 Mohm of transimpedance. The feedback element is a chain of eight pseudo-resistor elements whose resistance follows a PTAT bias current, so the range pin switches one resistor in the bias reference and nothing large sits in the signal path.
+
+```
+                 +----------- C10 / C1 (boomr_cfb) -----------+
+                 |                                            |
+ photodiode  IN -+-- A [ boomr_mepr: 8 elements, mirrors ] B --+-- OUT --> next stage (5 pF)
+ I_PD || 10 pF   |               ^ IBIAS                       |
+                 +-- INM [ boomr_ota ] OUT --------------------+
+           VREF ---- INP
+                           [ boomr_ptat ] <-- SEL1M_R      SEL1M_C --> boomr_cfb
+```
+
+The photodiode cathode sits on IN at VREF (0.4 V), the photocurrent leaves IN, and OUT rises to VREF + I_PD R_T.
+
+## Blocks
+
+| cell | source | ports | function |
+|---|---|---|---|
+| `boomr_ota` | `xschem/boomr_ota.sch` | VDD VSS INP INM OUT | two-stage Miller op-amp, lvt PMOS input pair, own beta-multiplier bias with start-up |
+| `boomr_mepr` | `xschem/boomr_mepr.sch` | A B IBIAS VDD VSS | eight elements (`xschem/boomr_element.sch`), their distribution mirror and its filter |
+| `boomr_ptat` | `xschem/boomr_ptat.sch` | VDD VSS SEL1M IPTAT | weak-inversion beta multiplier, K = 8, ten res_high_po units with nine shorted on 1 Mohm |
+| `boomr_cfb` | `xschem/boomr_cfb.sch` | IN OUT VREF SEL1M VDD VSS | C10 (0.82 pF) always in, 0.10 pF more on 1 Mohm, in cap_mim_m3_1 |
+| `boomr_channel` | `spice/boomr_channel.spice` | VDD VSS VREF IN OUT SEL1M_C SEL1M_R | the four cells |
+
+SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SEL1M_C and SEL1M_R together from a RANGE pin through two kit inverters (`bench/harness.spice`), with the photodiode capacitance, VREF through 1 kOhm and the 5 pF load.
+
+## Results
+
+All figures below come from `signoff run signoff/boomr.toml` on the schematic netlists (no layout is extracted yet). A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The last three rows are the project's own rows for the bias window. The table is written by `tclsh doc/results.tcl` after a sign-off run.
+
+<!-- results: written by doc/results.tcl -->
+
+| row | limit | tt | slow_cold | fast_hot | bench | netlist |
+|---|---|---|---|---|---|---|
+| tz10 | >= 7.0, <= 13.0 Mohm | 9.872 | 13.02 | 6.392 | dc | schematic |
+| tz1 | >= 0.7, <= 1.3 Mohm | 0.9768 | 1.352 | 0.7061 | dc | schematic |
+| range_ratio | >= 9.5, <= 10.5 | 10.11 | 9.634 | 9.052 | dc | schematic |
+| tz10_mismatch | <= 0.05 | 0.02183 | tt only | tt only | dc | schematic |
+| offset | <= 2.5 mV | 0.9385 | tt only | tt only | offset | schematic |
+| bw1 | >= 150 kHz | 299.3 to 317.6 | 190 to 197.2 | 499.9 to 574.2 | ac | schematic |
+| bw10 | >= 15 kHz | 25.31 to 28.89 | 17.08 to 19.68 | 59.85 to 73.37 | ac | schematic |
+| peak1 | <= 1.0 dB | 0 | 0 to 1.767 | 0.4499 to 0.6416 | ac | schematic |
+| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | schematic |
+| pm1 | >= 45 deg | 78.82 to 86.6 | 83.41 to 91.15 | 75.14 to 82.02 | loop | schematic |
+| pm10 | >= 45 deg | 88.1 to 88.13 | 88.66 to 89 | 87.6 to 87.61 | loop | schematic |
+| thd10 | <= 0.5 % | 2.845 | 4.079 | 2.035 | thd | schematic |
+| power1 | <= 1.5 mW | 0.2509 | tt only | tt only | power | schematic |
+| startup | <= 5000 us | 1017 to 2325 | 938.4 to 2573 | 939.1 to 2018 | startup | schematic |
+| function_typical | <= 30 % | 2.318 | tt only | tt only | function | schematic |
+| function | <= 30 % | 2.318 | 35.16 | 36.08 | function | schematic |
+| model | <= 3 % | not built | not built | not built | model | none |
+| logic | <= 0 | not built | not built | not built | logic | none |
+| flow_violations | <= 0 | not built | not built | not built | flow | none |
+| flow_slack_slow | >= 0 ns | not built | not built | not built | flow | none |
+| flow_slack_fast | >= 0 ns | not built | not built | not built | flow | none |
+| noise | <= 65 fA/rtHz (stretch) | 72.8 | tt only | tt only | noise | schematic |
+| tempco | <= 600 ppm/K (stretch) | 2323 to 3022 | 2970 to 3106 | 1827 to 4014 | tempco | schematic |
+| window_mnb | >= 3 | 5.399 | 1.188 | 9.962 | dc | schematic |
+| window_mpd | >= 3 | 9.179 | 15.83 | 2.715 | dc | schematic |
+| follower | >= 1.5 nA | 19.89 | 163.1 | 3.719 | dc | schematic |
+
+<!-- end of results -->
+
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the drawn chain, the model, the control block and its flow, the top level, the datasheet and the planted faults. The plan review and what simulation made of it are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+
+## Use
+
+| command | what it does |
+|---|---|
+| `make` | builds the netlists and runs the function bench at typical, then prints its results table |
+| `make check` | what CI runs: netlists, the measurement tests, then `signoff run signoff/boomr.toml` |
+| `make sim BENCH=ac CORNER=slow_cold` | one bench at one corner while designing |
+
+The project needs these tools on the PATH: xschem, ngspice, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
+
+## Benches
+
+Benches are plain ngspice decks in `bench/`, one per figure group of the specification, and `signoff/boomr.toml` runs them at every corner. Where a figure needs more than a `meas`, a Tcl script in `bench/post/` reads what the deck wrote, and `tests/measure.test` checks those scripts against signals with known answers.
+
+| bench | figures |
+|---|---|
+| dc | tz1_mohm, tz10_mohm, ratio, and the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current, inversion coefficients) |
+| offset | vos_mv at zero input on 10 Mohm |
+| ac | bw1_khz, bw10_khz, peak1_db, peak10_db at the low, middle and high input of each range |
+| loop | pm1_deg, pm10_deg by Tian's method at the op-amp output |
+| thd | thd10_pct from ngspice's `fourier`, and lag8_mv, the 1 kHz part of V(M8) - V(G8) |
+| power | p1_mw averaged over a transient on 1 Mohm |
+| startup | settle_us from 1 us and 1 ms supply ramps on both ranges, every node from zero |
+| function | err_pct from power-up through both ranges and a range change |
+| noise | in_fa at 10 kHz from `.noise` |
+| tempco | tc_ppm from 0 to 70 C on both ranges |
+| window, element, mepr, ota, ptat | block benches used while sizing; no row reads them |
