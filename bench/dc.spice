@@ -70,6 +70,11 @@ foreach range 1 10
   let gm = @m.x{$range}c.xchain.xe1.xmnb.msky130_fd_pr__nfet_01v8_lvt[gm]
   let g = gm*1.4*ut/abs(id)
   let ic_nb = ((2/g - 1)^2 - 1)/4
+  let id = @m.x{$range}c.xptat.xm1.msky130_fd_pr__nfet_01v8[id]
+  let gm = @m.x{$range}c.xptat.xm1.msky130_fd_pr__nfet_01v8[gm]
+  let g = gm*1.4*ut/abs(id)
+  let ic_ptat = ((2/g - 1)^2 - 1)/4
+  echo "ic_ptat$range = $&ic_ptat"
   echo "ic_pair$range = $&ic_pair"
   echo "ic_pd$range = $&ic_pd"
   echo "ic_n$range = $&ic_n"

@@ -7,6 +7,9 @@ source [file join $root bench post measure.tcl]
 source [file join $root bench post function.tcl]
 source [file join $root bench post loop.tcl]
 source [file join $root bench post element.tcl]
+source [file join $root bench post ac.tcl]
+source [file join $root bench post thd.tcl]
+source [file join $root bench post startup.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -178,5 +181,45 @@ test function-error-order-b {worse range second} -body {
 test function-error-sign {a gain twice too high is 100%} -body {
     near [function_error 0.45 1.25 0.45 0.85] 100.0 1e-9
 } -result 1
+
+# POST SCRIPTS ON MISSING OR WRONG INPUT
+test element-columns {an element sweep with three columns fails} -body {
+    element_figures [file join $cases rows_garbled.dat]
+} -returnCodes error -match glob -result {*has 3 fields, expected 2*}
+
+test element-cubic {the fit returns the terms of a known law} -setup {
+    set path [makeFile {} element_known.dat]
+    set channel [open $path w]
+    # V = 1 Mohm * I (1 - 0.05 x + 0.02 x^2), x = I / 40 nA, swept to 56 nA
+    for {set k 0} {$k <= 140} {incr k} {
+        set i [expr {$k * 0.4e-9}]
+        set x [expr {$i / 40e-9}]
+        puts $channel "$i [expr {1e6 * $i * (1.0 - 0.05 * $x + 0.02 * $x * $x)}]"
+    }
+    close $channel
+} -body {
+    set figures [element_figures $path]
+    list [near [dict get $figures element_r_mohm] 1.0 1e-6] \
+        [near [dict get $figures element_c2] -0.05 1e-6] \
+        [near [dict get $figures element_c3] 0.02 1e-6]
+} -cleanup {
+    removeFile element_known.dat
+} -result {1 1 1}
+
+test ac-missing {a missing response fails} -body {
+    ac_figures [file join $cases no_such_folder]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test loop-missing {a missing loop run fails} -body {
+    loop_figures [file join $cases no_such_folder]
+} -returnCodes error -match glob -result {*cannot read*}
+
+test thd-missing {a log without the fourier tables fails} -body {
+    thd_figures [file join $cases function.log]
+} -returnCodes error -match glob -result {*no fourier analysis*}
+
+test startup-missing-target {a log without the targets fails} -body {
+    startup_figures $cases
+} -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

@@ -10,7 +10,7 @@ proc element_figures {path} {
     set currents [measure::column $rows 0]
     set volts [measure::column $rows 1]
 
-    # I_F from the slope at zero current, r = 2 U_T / I_F for the element
+    # terms are given per I_F, taken as the sweep's end over 1.4
     set fit [measure::polyfit $currents $volts 3]
     lassign $fit offset r0 quadratic cubic
     if {$r0 <= 0.0} {
@@ -18,10 +18,11 @@ proc element_figures {path} {
     }
     set reference [expr {[tcl::mathfunc::max {*}$currents] / 1.4}]
 
-    measure::print element_r_mohm [expr {$r0 / 1e6}]
-    measure::print element_c2 [expr {$quadratic * $reference / $r0}]
-    measure::print element_c3 [expr {$cubic * $reference * $reference / $r0}]
-    measure::print element_thd_pct [measure::static_thd [list 0.0 $r0 $quadratic $cubic] 25e-9 20e-9]
+    return [dict create \
+        element_r_mohm [expr {$r0 / 1e6}] \
+        element_c2 [expr {$quadratic * $reference / $r0}] \
+        element_c3 [expr {$cubic * $reference * $reference / $r0}] \
+        element_thd_pct [measure::static_thd [list 0.0 $r0 $quadratic $cubic] 25e-9 20e-9]]
 }
 
 if {[info exists argv0] && [file tail $argv0] eq "element.tcl"} {
@@ -29,8 +30,11 @@ if {[info exists argv0] && [file tail $argv0] eq "element.tcl"} {
         puts stderr "element: SIGNOFF_DIR is not set"
         exit 1
     }
-    if {[catch {element_figures [file join $env(SIGNOFF_DIR) element.dat]} message]} {
-        puts stderr $message
+    if {[catch {element_figures [file join $env(SIGNOFF_DIR) element.dat]} figures]} {
+        puts stderr $figures
         exit 1
+    }
+    dict for {name value} $figures {
+        measure::print $name $value
     }
 }
