@@ -1,5 +1,3 @@
-# Rewrites the results table of README.md from the figures of the last
-# "signoff run signoff/boomr.toml" (build/signoff/boomr/spec/values.csv).
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]

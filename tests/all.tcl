@@ -1,4 +1,3 @@
-# Runs every *.test file in its own tclsh and totals the results.
 set folder [file dirname [file normalize [info script]]]
 set passed 0
 set failed 0

@@ -1,4 +1,3 @@
-# Bandwidth and peaking of each response that the ac bench wrote.
 source [file join [file dirname [info script]] measure.tcl]
 
 proc ac_figures {folder} {

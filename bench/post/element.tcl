@@ -1,5 +1,3 @@
-# Fits the element's V(I) and prints its squared and cubic terms and the
-# THD that the fit gives for the 10 Mohm row's drive of 25 nA plus 20 nA.
 source [file join [file dirname [info script]] measure.tcl]
 
 proc element_figures {path} {

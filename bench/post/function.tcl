@@ -1,5 +1,3 @@
-# Worst transimpedance error in percent of the function bench's two ranges,
-# from the settled OUT that it printed at each current.
 source [file join [file dirname [info script]] measure.tcl]
 
 proc function_error {out10_lo out10_hi out1_lo out1_hi} {

@@ -1,6 +1,3 @@
-# Phase margin of each loop that the loop bench broke at the op-amp output.
-# Tian's method: T_v = -v_a/v_b from the voltage run, T_i = i_a/i_b from the
-# current run with i_b = 1 - i_a, and T = (T_v T_i - 1)/(T_v + T_i + 2).
 source [file join [file dirname [info script]] measure.tcl]
 
 proc complex_divide {ar ai br bi} {
@@ -11,6 +8,8 @@ proc complex_divide {ar ai br bi} {
     return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
 }
 
+# Tian's method: T_v = -v_a/v_b from the voltage run, T_i = i_a/i_b from the
+# current run with i_b = 1 - i_a, then T = (T_v T_i - 1)/(T_v + T_i + 2).
 proc loop_gain {voltage_path current_path} {
     set voltage_rows [measure::read_rows $voltage_path]
     set current_rows [measure::read_rows $current_path]

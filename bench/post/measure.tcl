@@ -1,5 +1,3 @@
-# Measurement procedures shared by the post scripts of the BOOMR benches.
-
 namespace eval measure {}
 
 # DATA FILES

@@ -1,5 +1,3 @@
-# Settling time of OUT within 1% of its operating point, for each supply ramp
-# and range of the startup bench. A waveform that never settles is an error.
 source [file join [file dirname [info script]] measure.tcl]
 
 proc startup_figures {folder} {

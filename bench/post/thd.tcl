@@ -1,5 +1,3 @@
-# THD of OUT and the follower lag in the last element, from the fourier
-# tables that the thd bench printed.
 source [file join [file dirname [info script]] measure.tcl]
 
 proc thd_figures {log} {
