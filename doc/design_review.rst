@@ -131,6 +131,12 @@ Findings
      - Not changed yet. The dc bench at slow_cold shows no loss of current, so the margin is thin but held.
      - dc bench at slow_cold
 
+   * - R11
+     - R_T moves +27 % at ss and -14 % at ff (27 C, 1.8 V) at equal bias, beyond the +/-30 % row once the PTAT resistor's corner (about 11 %) is added.
+     - blocks tz1 at slow_cold, tz10 and function at the corners
+     - Cause found on a plain SPICE copy of the element: with an ideal 80 mV level shift in place of Mn and MnB, the PMOS half tracks to +5 % and -6 %. The NMOS half does not cancel, because V_GS(Mn) - V_GS(MnB) = n_n U_T ln N_f moves with the NMOS slope factor and with the drain dependence of two devices at very different V_DS (MnB at V_G, Mn at VDD - V_G). A longer Mpd (2 and 4 um) improved the temperature spread but not the process spread. Not fixed. A smaller N_f cuts the sensitivity but costs Mpd's headroom, so it goes with the lift of case 1.
+     - window bench on the plain SPICE copy; dc bench
+
 Second review of the plan
 -------------------------
 
@@ -146,7 +152,7 @@ Second review of the plan
    * - 1
      - At fast_hot on 10 Mohm the pair's V_SG is near zero and Mpd is not saturated, so R_T is low and the range ratio falls below 9.5.
      - blocks tz10, range_ratio
-     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.3 Mohm and a ratio of 8.9. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. The case is the project's row window_mpd and stays open.
+     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.3 Mohm and a ratio of 8.9. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. A larger N_f was tried instead on the plain SPICE copy: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.5 U_T at fast_hot on 10 Mohm, but moves the range ratio at tt from 10.9 to 11.7 at equal PTAT ratio and widens the process spread of R11, so it was not adopted. The case is the project's row window_mpd and stays open.
      - dc bench rows window_mpd, tz10, range_ratio
    * - 2
      - No bench puts the extracted chain in the loop, so the well capacitance could add peaking unseen.
