@@ -111,10 +111,10 @@ Findings
      - The follower carries 20 nA at tt and 3.8 nA at fast_hot on 10 Mohm, above the 1.5 nA budget, but G still moves against M by R7.
      - dc bench row follower; thd bench (lag8_mv)
    * - R7
-     - On the channel at tt the THD is 2.6 % on 10 Mohm, against 0.35 % for the element law alone. V(M8) - V(G8) moves 4.3 mV at 1 kHz in phase with OUT, where the budget is 0.3 mV.
+     - On the channel at tt the THD is 2.85 % on 10 Mohm, against 0.35 % for the element law alone. V(M8) - V(G8) moves 4.7 mV at 1 kHz in phase with OUT, where the budget is 0.3 mV.
      - blocks thd10
-     - Cause: the follower's V_GS follows the element's common mode through the drain dependence of Mn and MnB, so the elements near OUT change resistance with the output swing. Longer Mn and MnB helped little (2.0 % at L = 1 um, 1.6 % at L = 2 um, with W/L kept), and the 2 um devices would load every mid node with about 0.2 pF. Not fixed. A cascode on MnB from a fixed bias is the next candidate.
-     - thd bench (thd10_pct, lag8_mv)
+     - Cause: the follower's V_GS follows the element's common mode through the drain dependence of MnB (about 6 mV) and Mn (about 4 mV) over a 0.45 to 0.85 V sweep, so the elements near OUT change resistance with the output swing. In weak inversion the lvt NMOS shifts by 10.6, 10.1, 8.8 and 5.6 mV per volt of V_DS at L = 0.5, 1, 2 and 4 um, so length helps little. Attempts, thd bench at tt: Mn and MnB at L = 1 um 2.0 %, at L = 2 um 1.6 %; MnB as a self-cascode (upper device 3 times the lower in W/L) 1.45 % (1.93 % at slow_cold, 1.47 % at fast_hot), but the range ratio moved to 10.68 at tt and peak1 rose to 3.5 dB at slow_cold and 1.58 dB at fast_hot; with a 7 times self-cascode on MnB and another on Mn 0.79 %, but 4.8 to 8.8 dB of peaking from the top device's overlap on M. With an ideal sink and an ideal Mn drain the pair alone gives 0.59 %, part of it a quadrature term that grows with frequency. None was kept, and the row stays open with 2.85 % at tt.
+     - thd bench (thd10_pct, lag8_mv); element bench
    * - R8
      - On 10 Mohm with C10 = 0.4 pF the transimpedance peaks 2.4 dB at tt and 5.1 dB at fast_hot, with the loop's phase margin near 88 deg.
      - blocks peak10, peak1

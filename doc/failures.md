@@ -33,7 +33,10 @@ Each entry is a failure met while building the channel, with its cause and the f
 ## Follower moves with the common mode
 - Seen: the thd bench gave 2.8 % at tt on 10 Mohm, against 0.35 % for the element law alone. V(M8) - V(G8) carried 4.3 mV at 1 kHz in phase with OUT.
 - Cause: Mn (V_DS = VDD - V_G) and MnB (V_DS = V_G) both change current with their drain voltage, so the follower's V_GS, which is the pair's V_SG, rises with the element's common mode. Elements near OUT then lose resistance as OUT rises.
-- Attempts: Mn and MnB at L = 1 um gave 2.0 % and at L = 2 um 1.6 % (W/L kept, tt). The 2 um devices would load every mid node with about 0.2 pF, so L = 0.5 um was kept. Not fixed.
+- Attempts: Mn and MnB at L = 1 um gave 2.0 % and at L = 2 um 1.6 % (W/L kept, tt). The 2 um devices would load every mid node with about 0.2 pF, so L = 0.5 um was kept.
+- A self-cascode MnB (upper device 7 times the lower) cut bw10 to 14.4 kHz at tt, because its drain junction on G slows the follower. At 3 times it gave 1.45 % at tt, but the range ratio moved to 10.68, since the old ratio leaned on MnB's drain dependence, and peak1 rose to 3.5 dB at slow_cold.
+- A self-cascode Mn with a 0.25 um top device gained little, and with a large 0.5 um top device the overlap on M gave 5 to 9 dB of peaking.
+- None of these was kept. Not fixed.
 
 ## Transimpedance off target at typical
 - Seen: the dc bench gave tz1 = 0.86 Mohm at tt with the distribution at 0.357 of the reference.
