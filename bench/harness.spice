@@ -9,8 +9,10 @@ VREFSRC vrefsrc VSS 0.4
 RREF vrefsrc VREF 1k
 CREF VREF VSS 10p
 
-* range pin to both selects through two kit inverters, high selects 1 Mohm
-Xrange1 RANGE VSS VSS VDD VDD rangeb sky130_fd_sc_hd__inv_1
+* range pin through its source impedance to both selects through two kit
+* inverters, high selects 1 Mohm
+RRANGE RANGE rangein 1k
+Xrange1 rangein VSS VSS VDD VDD rangeb sky130_fd_sc_hd__inv_1
 Xrange2 rangeb VSS VSS VDD VDD SEL1M sky130_fd_sc_hd__inv_2
 
 * next stage

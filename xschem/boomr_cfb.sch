@@ -54,3 +54,16 @@ C {devices/lab_pin.sym} 320 570 0 1 {name=l17 lab=SELB}
 C {devices/lab_pin.sym} 320 630 0 1 {name=l18 lab=VSS}
 C {devices/lab_pin.sym} 280 600 0 0 {name=l19 lab=SEL1M}
 C {devices/lab_pin.sym} 320 600 0 1 {name=l20 lab=VSS}
+T {ESTIMATED LOADS} -400 700 0 0 0.2 0.2 {}
+C {devices/capa.sym} 0 800 0 0 {name=CBP value=25f}
+C {devices/lab_pin.sym} 0 770 0 1 {name=l40 lab=OUT}
+C {devices/lab_pin.sym} 0 830 0 1 {name=l41 lab=VSS}
+T {estimate: bottom plates of C10 and C1A to substrate and the OUT wiring} 20 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 300 800 0 0 {name=CX value=3f}
+C {devices/lab_pin.sym} 300 770 0 1 {name=l42 lab=X}
+C {devices/lab_pin.sym} 300 830 0 1 {name=l43 lab=VSS}
+T {estimate: switch junctions and wiring at X} 320 790 0 0 0.2 0.2 {}
+C {devices/capa.sym} 600 800 0 0 {name=CIN value=5f}
+C {devices/lab_pin.sym} 600 770 0 1 {name=l44 lab=IN}
+C {devices/lab_pin.sym} 600 830 0 1 {name=l45 lab=VSS}
+T {estimate: MS1 junction and IN wiring} 620 790 0 0 0.2 0.2 {}

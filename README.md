@@ -38,16 +38,16 @@ All figures below come from `signoff run signoff/boomr.toml` on the schematic ne
 | tz1 | >= 0.7, <= 1.3 Mohm | 0.9768 | 1.352 | 0.7061 | dc | schematic |
 | range_ratio | >= 9.5, <= 10.5 | 10.11 | 9.634 | 9.052 | dc | schematic |
 | tz10_mismatch | <= 0.05 | 0.02183 | tt only | tt only | dc | schematic |
-| offset | <= 2.5 mV | 0.9385 | tt only | tt only | offset | schematic |
-| bw1 | >= 150 kHz | 299.3 to 317.6 | 190 to 197.2 | 499.9 to 574.2 | ac | schematic |
+| offset | <= 2.5 mV | 0.9386 | tt only | tt only | offset | schematic |
+| bw1 | >= 150 kHz | 299.3 to 317.7 | 190 to 197.2 | 499.9 to 574.2 | ac | schematic |
 | bw10 | >= 15 kHz | 25.31 to 28.89 | 17.08 to 19.68 | 59.85 to 73.37 | ac | schematic |
-| peak1 | <= 1.0 dB | 0 | 0 to 1.767 | 0.4499 to 0.6416 | ac | schematic |
+| peak1 | <= 1.0 dB | 0 | 0 to 1.768 | 0.4514 to 0.6429 | ac | schematic |
 | peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | schematic |
-| pm1 | >= 45 deg | 78.82 to 86.6 | 83.41 to 91.15 | 75.14 to 82.02 | loop | schematic |
-| pm10 | >= 45 deg | 88.1 to 88.13 | 88.66 to 89 | 87.6 to 87.61 | loop | schematic |
+| pm1 | >= 45 deg | 78.8 to 86.59 | 83.4 to 91.15 | 75.1 to 81.99 | loop | schematic |
+| pm10 | >= 45 deg | 88.1 to 88.12 | 88.66 to 88.99 | 87.6 to 87.61 | loop | schematic |
 | thd10 | <= 0.5 % | 2.845 | 4.079 | 2.035 | thd | schematic |
 | power1 | <= 1.5 mW | 0.2509 | tt only | tt only | power | schematic |
-| startup | <= 5000 us | 1017 to 2325 | 938.4 to 2573 | 939.1 to 2018 | startup | schematic |
+| startup | <= 5000 us | 1017 to 2325 | 937.8 to 2572 | 939.5 to 2018 | startup | schematic |
 | function_typical | <= 30 % | 2.318 | tt only | tt only | function | schematic |
 | function | <= 30 % | 2.318 | 35.16 | 36.08 | function | schematic |
 | model | <= 3 % | not built | not built | not built | model | none |
