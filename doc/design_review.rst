@@ -123,8 +123,8 @@ Findings
    * - R9
      - The bias filter of the plan has no device that works at every corner: with IBIAS near 0.6 to 0.94 V a PMOS filter is off.
      - blocked start-up and noise
-     - Fourteen long lvt NMOS in triode, gate at VDD. The corner is 393 to 852 Hz.
-     - mepr bench (filter_hz); startup bench
+     - Fourteen long lvt transmission gates in triode, the NMOS gate at VDD and the PMOS gate at VSS. The corner is 516 to 930 Hz on both ranges at the three corners, and start-up takes at most 2573 us.
+     - mepr bench (filter_hz, filter10_hz); startup bench
    * - R10
      - The PTAT output needs about 0.6 V of compliance at slow_cold, and the chain's pfet_01v8 reference leaves IBIAS at about 0.6 V there.
      - risks tz1 at slow_cold
@@ -152,7 +152,7 @@ Second review of the plan
    * - 1
      - At fast_hot on 10 Mohm the pair's V_SG is near zero and Mpd is not saturated, so R_T is low and the range ratio falls below 9.5.
      - blocks tz10, range_ratio
-     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.3 Mohm and a ratio of 8.9. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. A larger N_f was tried instead on the plain SPICE copy: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.5 U_T at fast_hot on 10 Mohm, but moves the range ratio at tt from 10.9 to 11.7 at equal PTAT ratio and widens the process spread of R11, so it was not adopted. The case is the project's row window_mpd and stays open.
+     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.39 Mohm and a ratio of 9.05. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. A larger N_f was tried instead on the plain SPICE copy: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.5 U_T at fast_hot on 10 Mohm, but moves the range ratio at tt from 10.9 to 11.7 at equal PTAT ratio and widens the process spread of R11, so it was not adopted. The case is the project's row window_mpd and stays open.
      - dc bench rows window_mpd, tz10, range_ratio
    * - 2
      - No bench puts the extracted chain in the loop, so the well capacitance could add peaking unseen.
