@@ -94,7 +94,7 @@ Findings
      - Mismatch at 15 um^2 devices gives 4.4 to 6.1 % on the 10 Mohm range.
      - risks tz10_mismatch
      - Pair 300 um^2, Mpd 60 um^2, distribution outputs 100 um^2 and reference 320 um^2. Mn is 100 um^2 and MnB 20 um^2, below the plan's 40 um^2, because Mn is N_f times MnB.
-     - dc bench, 30 fixed-seed samples at tt
+     - dc bench, 30 fixed-seed samples at tt: sigma over mean 2.2 %; offset bench: sigma 0.94 mV
    * - R4
      - The PTAT resistor does not see U_T ln 8 with the core's body on VSS.
      - blocks tz1, tz10
