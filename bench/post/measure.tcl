@@ -1,14 +1,19 @@
 namespace eval measure {}
 
 # DATA FILES
-# Reads whitespace-separated numbers, a row a line, every row as wide as the first.
-proc measure::read_rows {path} {
+proc measure::read_text {path} {
     if {![file readable $path]} {
         error "measure: cannot read $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return $text
+}
+
+# Reads whitespace-separated numbers, a row a line, every row as wide as the first.
+proc measure::read_rows {path} {
+    set text [read_text $path]
 
     set rows {}
     set width -1
@@ -154,12 +159,7 @@ proc measure::static_thd {coefficients bias amplitude {harmonics 9} {points 256}
 # NGSPICE LOG
 # THD in percent that ngspice's fourier command printed for a node.
 proc measure::fourier_thd {path node} {
-    if {![file readable $path]} {
-        error "measure: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
 
     set pattern "fourier analysis for [string tolower $node]:"
     set start [string first $pattern [string tolower $text]]
@@ -279,12 +279,7 @@ proc measure::settle_time {times values target tolerance} {
 # RUN LOG
 # Value of a figure that the deck printed as "name = number".
 proc measure::log_value {path name} {
-    if {![file readable $path]} {
-        error "measure: cannot read $path"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path]
     set found ""
     foreach line [split $text \n] {
         if {[regexp "^\\s*[string map {. \\.} $name]\\s*=\\s*(\\S+)\\s*$" $line -> value]} {
@@ -302,12 +297,7 @@ proc measure::log_value {path name} {
 
 # Magnitude of one harmonic from ngspice's fourier table for a node.
 proc measure::fourier_harmonic {path node harmonic} {
-    if {![file readable $path]} {
-        error "measure: cannot read $path"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [split [read_text $path] \n]
 
     set pattern "fourier analysis for [string tolower $node]:"
     set inside 0
