@@ -21,15 +21,15 @@ C {devices/lab_pin.sym} -320 -100 0 0 {name=l2 lab=IBIAS}
 C {devices/lab_pin.sym} -280 -130 0 1 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} -280 -100 0 1 {name=l4 lab=VDD}
 T {reference, weak inversion at 2 uA} -260 -130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 100 0 0 {name=MC W=120 L=20 nf=6 mult=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 100 0 0 {name=MC W=140 L=20 nf=7 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 70 0 1 {name=l25 lab=VSS}
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 70 0 1 {name=l25 lab=VDD}
 C {devices/lab_pin.sym} 1380 100 0 0 {name=l26 lab=PG}
-C {devices/lab_pin.sym} 1420 130 0 1 {name=l27 lab=VSS}
-C {devices/lab_pin.sym} 1420 100 0 1 {name=l28 lab=VSS}
-T {filter capacitor, 2400 um^2 of gate; with the output gates the corner is below 1 kHz} 1440 60 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1420 130 0 1 {name=l27 lab=VDD}
+C {devices/lab_pin.sym} 1420 100 0 1 {name=l28 lab=VDD}
+T {filter capacitor, 2800 um^2 of lvt gate held to VDD, the mirrors' source, so supply ripple leaves their V_SG alone; inverted at every corner since V_SG is 0.55 V or more} 1440 60 0 0 0.2 0.2 {}
 T {filter resistor, fourteen long lvt transmission gates in triode; IBIAS sits 0.6 to 1.6 V, and the NMOS carries the low end, the PMOS the high end} -300 160 0 0 0.2 0.2 {}
 T {ELEMENTS} -400 300 0 0 0.2 0.2 {}
 C {boomr_element.sym} -300 500 0 0 {name=xe1}
