@@ -1,12 +1,15 @@
 CELLS := boomr_ota boomr_mepr boomr_ptat boomr_cfb boomr_element
 NETLIST_DIR := build/netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout/boomr_mepr.gds
 CONFIG := signoff/boomr.toml
+CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 
-.PHONY: all netlists test check signoff sim clean
+.PHONY: all netlists layout png test check signoff sim clean
 
-all: netlists
+all: netlists layout
 	signoff sim $(CONFIG) function --corner tt
 	@cat build/signoff/boomr.sim.function/spec/table.md
 
@@ -17,16 +20,28 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	$(XSCHEM) -o $(NETLIST_DIR) $<
 	@test -s $@
 
+# Always drawn afresh (2 s), so that a patched script is never judged by an
+# older GDS. Magic falls back to its prompt after a script error, hence the
+# empty input and the check that the GDS was written.
+layout:
+	@rm -f $(LAYOUT)
+	$(MAGIC) layout/boomr_mepr.tcl </dev/null
+	@test -s $(LAYOUT)
+
+png: layout
+	klayout -zz -r layout/boomr_mepr_png.py -rd gds=$(LAYOUT) -rd png=doc/boomr_mepr.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
 test:
 	tclsh tests/all.tcl
 
-check: netlists test signoff
+check: netlists layout test signoff
 
-signoff: netlists
-	signoff run $(CONFIG)
+signoff: netlists layout
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=slow_cold
-sim: netlists
+sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 clean:

@@ -57,11 +57,3 @@ C {devices/lab_pin.sym} 620 150 0 1 {name=l18 lab=Z}
 C {devices/lab_pin.sym} 580 150 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 620 180 0 1 {name=l20 lab=VSS}
 T {pseudo mirror diode, six of the pair's fingers (S = 5)} 640 130 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 0 0 0 {name=Cg value=25f}
-C {devices/lab_pin.sym} 900 -30 0 1 {name=l21 lab=G}
-C {devices/lab_pin.sym} 900 30 0 1 {name=l22 lab=VSS}
-T {estimate: Mn p-well to deep n-well and wiring} 920 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 900 150 0 0 {name=Cm value=10f}
-C {devices/lab_pin.sym} 900 120 0 1 {name=l23 lab=M}
-C {devices/lab_pin.sym} 900 180 0 1 {name=l24 lab=VSS}
-T {estimate: wiring at the mid node} 920 140 0 0 0.2 0.2 {}

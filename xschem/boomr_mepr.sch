@@ -145,36 +145,6 @@ C {devices/lab_pin.sym} 1430 350 0 0 {name=l98 lab=PG}
 C {devices/lab_pin.sym} 1470 320 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 1470 350 0 1 {name=l100 lab=VDD}
 T {outputs at 0.3125 of the reference (I_D = 0.62 uA on 1 Mohm), weak inversion; the ratio sets tz1 at tt} -300 260 0 0 0.2 0.2 {}
-T {ESTIMATED LOADS} -400 700 0 0 0.2 0.2 {}
-T {estimate: junction n-well of two pair devices (Mp2 of one element, Mp1 of the next), about 1100 um^2 with margins} -400 730 0 0 0.2 0.2 {}
-C {devices/capa.sym} -300 820 0 0 {name=CW1 value=140f}
-C {devices/lab_pin.sym} -300 790 0 1 {name=l101 lab=N1}
-C {devices/lab_pin.sym} -300 850 0 1 {name=l102 lab=VSS}
-C {devices/capa.sym} -150 820 0 0 {name=CW2 value=140f}
-C {devices/lab_pin.sym} -150 790 0 1 {name=l103 lab=N2}
-C {devices/lab_pin.sym} -150 850 0 1 {name=l104 lab=VSS}
-C {devices/capa.sym} 0 820 0 0 {name=CW3 value=140f}
-C {devices/lab_pin.sym} 0 790 0 1 {name=l105 lab=N3}
-C {devices/lab_pin.sym} 0 850 0 1 {name=l106 lab=VSS}
-C {devices/capa.sym} 150 820 0 0 {name=CW4 value=140f}
-C {devices/lab_pin.sym} 150 790 0 1 {name=l107 lab=N4}
-C {devices/lab_pin.sym} 150 850 0 1 {name=l108 lab=VSS}
-C {devices/capa.sym} 300 820 0 0 {name=CW5 value=140f}
-C {devices/lab_pin.sym} 300 790 0 1 {name=l109 lab=N5}
-C {devices/lab_pin.sym} 300 850 0 1 {name=l110 lab=VSS}
-C {devices/capa.sym} 450 820 0 0 {name=CW6 value=140f}
-C {devices/lab_pin.sym} 450 790 0 1 {name=l111 lab=N6}
-C {devices/lab_pin.sym} 450 850 0 1 {name=l112 lab=VSS}
-C {devices/capa.sym} 600 820 0 0 {name=CW7 value=140f}
-C {devices/lab_pin.sym} 600 790 0 1 {name=l113 lab=N7}
-C {devices/lab_pin.sym} 600 850 0 1 {name=l114 lab=VSS}
-C {devices/capa.sym} 800 820 0 0 {name=CWA value=70f}
-C {devices/lab_pin.sym} 800 790 0 1 {name=l115 lab=A}
-C {devices/lab_pin.sym} 800 850 0 1 {name=l116 lab=VSS}
-C {devices/capa.sym} 950 820 0 0 {name=CWB value=70f}
-C {devices/lab_pin.sym} 950 790 0 1 {name=l117 lab=B}
-C {devices/lab_pin.sym} 950 850 0 1 {name=l118 lab=VSS}
-T {estimate: end wells, one pair device each} 800 870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=MF1 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"

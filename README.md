@@ -19,16 +19,29 @@ The photodiode cathode sits on IN at VREF (0.4 V), the photocurrent leaves IN, a
 | cell | source | ports | function |
 |---|---|---|---|
 | `boomr_ota` | `xschem/boomr_ota.sch` | VDD VSS INP INM OUT | two-stage Miller op-amp, lvt PMOS input pair, own beta-multiplier bias with start-up |
-| `boomr_mepr` | `xschem/boomr_mepr.sch` | A B IBIAS VDD VSS | eight elements (`xschem/boomr_element.sch`), their distribution mirror and its filter |
+| `boomr_mepr` | `xschem/boomr_mepr.sch`, drawn by `layout/boomr_mepr.tcl` | A B IBIAS VDD VSS | eight elements (`xschem/boomr_element.sch`), their distribution mirror and its filter |
 | `boomr_ptat` | `xschem/boomr_ptat.sch` | VDD VSS SEL1M IPTAT | weak-inversion beta multiplier, K = 8, ten res_high_po units with nine shorted on 1 Mohm |
 | `boomr_cfb` | `xschem/boomr_cfb.sch` | IN OUT VREF SEL1M VDD VSS | C10 (0.82 pF) always in, 0.10 pF more on 1 Mohm, in cap_mim_m3_1 |
 | `boomr_channel` | `spice/boomr_channel.spice` | VDD VSS VREF IN OUT SEL1M_C SEL1M_R | the four cells |
 
 SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SEL1M_C and SEL1M_R together from a RANGE pin through two kit inverters (`bench/harness.spice`), with the photodiode capacitance, VREF through 1 kOhm and the 5 pF load.
 
+## Layout of the chain
+
+`boomr_mepr` is drawn in Magic by `layout/boomr_mepr.tcl`, which places the kit's device generators and wires them by explicit paths. The cell is 715 um by 68 um.
+
+![boomr_mepr](doc/boomr_mepr.png)
+
+- The pair row holds the eight elements in chain order. Each junction well holds Mp2 of one element and Mp1 of the next on one diffusion, so the two share the strip on their node, and all seven junction wells are equal. Each Mpd sits in its own well on its Z node between the two halves of its pair, and a dummy finger tied to A or B closes each end of the row.
+- Below each Mpd, Mn stands in its own p-well inside a deep n-well tied to VDD, between the two halves of MnB, with a dummy at each end of the group. The rest of each element's slice in that row is free for the element's further devices.
+- The distribution mirror is one mirror-symmetric row of the halves of MR and MO1..MO8 with a dummy at each end. The bias filter and its capacitor MC sit beside it.
+- Every size is a variable at the top of the script, and one procedure draws element k. A device is added to the element by giving its size a variable, making its cell with `device`, and placing and wiring it inside `element` in the free part of the slice.
+
+`signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and two benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The planted layout fault leaves out the deep n-well under Mn.
+
 ## Results
 
-All figures below come from `signoff run signoff/boomr.toml` on the schematic netlists (no layout is extracted yet). A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The last three rows are the project's own rows for the bias window. The table is written by `tclsh doc/results.tcl` after a sign-off run.
+All figures below come from `signoff run signoff/boomr.toml` on the schematic netlists, with estimated well and wire loads, before the chain was drawn. A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The last three rows are the project's own rows for the bias window. The table is written by `tclsh doc/results.tcl` after a sign-off run.
 
 <!-- results: written by doc/results.tcl -->
 
@@ -70,10 +83,12 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | command | what it does |
 |---|---|
 | `make` | builds the netlists and runs the function bench at typical, then prints its results table |
-| `make check` | what CI runs: netlists, the measurement tests, then `signoff run signoff/boomr.toml` |
+| `make check` | what CI runs: netlists, the layout, the measurement tests, then `signoff run` on `signoff/boomr_mepr.toml` and `signoff/boomr.toml` |
 | `make sim BENCH=ac CORNER=slow_cold` | one bench at one corner while designing |
+| `make layout` | draws the chain into `build/layout/boomr_mepr.gds` |
+| `make png` | redraws `doc/boomr_mepr.png` from the layout with KLayout |
 
-The project needs these tools on the PATH: xschem, ngspice, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
+The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, and KLayout for the picture only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 
 ## Benches
 
