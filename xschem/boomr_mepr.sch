@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} -220 480 0 1 {name=l30 lab=N1}
 C {devices/lab_pin.sym} -320 570 0 1 {name=l31 lab=Z1}
 C {devices/lab_pin.sym} -380 460 0 0 {name=l32 lab=VDD}
 C {devices/lab_pin.sym} -380 540 0 0 {name=l33 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MO1 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -300 350 0 0 {name=MO1 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -52,7 +52,7 @@ C {devices/lab_pin.sym} 30 480 0 1 {name=l39 lab=N2}
 C {devices/lab_pin.sym} -70 570 0 1 {name=l40 lab=Z2}
 C {devices/lab_pin.sym} -130 460 0 0 {name=l41 lab=VDD}
 C {devices/lab_pin.sym} -130 540 0 0 {name=l42 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} -50 350 0 0 {name=MO2 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} -50 350 0 0 {name=MO2 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 280 480 0 1 {name=l48 lab=N3}
 C {devices/lab_pin.sym} 180 570 0 1 {name=l49 lab=Z3}
 C {devices/lab_pin.sym} 120 460 0 0 {name=l50 lab=VDD}
 C {devices/lab_pin.sym} 120 540 0 0 {name=l51 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 200 350 0 0 {name=MO3 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 200 350 0 0 {name=MO3 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -80,7 +80,7 @@ C {devices/lab_pin.sym} 530 480 0 1 {name=l57 lab=N4}
 C {devices/lab_pin.sym} 430 570 0 1 {name=l58 lab=Z4}
 C {devices/lab_pin.sym} 370 460 0 0 {name=l59 lab=VDD}
 C {devices/lab_pin.sym} 370 540 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 450 350 0 0 {name=MO4 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 450 350 0 0 {name=MO4 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -94,7 +94,7 @@ C {devices/lab_pin.sym} 780 480 0 1 {name=l66 lab=N5}
 C {devices/lab_pin.sym} 680 570 0 1 {name=l67 lab=Z5}
 C {devices/lab_pin.sym} 620 460 0 0 {name=l68 lab=VDD}
 C {devices/lab_pin.sym} 620 540 0 0 {name=l69 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 700 350 0 0 {name=MO5 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 700 350 0 0 {name=MO5 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -108,7 +108,7 @@ C {devices/lab_pin.sym} 1030 480 0 1 {name=l75 lab=N6}
 C {devices/lab_pin.sym} 930 570 0 1 {name=l76 lab=Z6}
 C {devices/lab_pin.sym} 870 460 0 0 {name=l77 lab=VDD}
 C {devices/lab_pin.sym} 870 540 0 0 {name=l78 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 950 350 0 0 {name=MO6 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 950 350 0 0 {name=MO6 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -122,7 +122,7 @@ C {devices/lab_pin.sym} 1280 480 0 1 {name=l84 lab=N7}
 C {devices/lab_pin.sym} 1180 570 0 1 {name=l85 lab=Z7}
 C {devices/lab_pin.sym} 1120 460 0 0 {name=l86 lab=VDD}
 C {devices/lab_pin.sym} 1120 540 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 350 0 0 {name=MO7 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1200 350 0 0 {name=MO7 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -136,7 +136,7 @@ C {devices/lab_pin.sym} 1530 480 0 1 {name=l93 lab=B}
 C {devices/lab_pin.sym} 1430 570 0 1 {name=l94 lab=Z8}
 C {devices/lab_pin.sym} 1370 460 0 0 {name=l95 lab=VDD}
 C {devices/lab_pin.sym} 1370 540 0 0 {name=l96 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1450 350 0 0 {name=MO8 W=100 L=1 nf=10 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 1450 350 0 0 {name=MO8 W=54 L=1 nf=6 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 1470 380 0 1 {name=l97 lab=Z8}
 C {devices/lab_pin.sym} 1430 350 0 0 {name=l98 lab=PG}
 C {devices/lab_pin.sym} 1470 320 0 1 {name=l99 lab=VDD}
 C {devices/lab_pin.sym} 1470 350 0 1 {name=l100 lab=VDD}
-T {outputs at 0.3125 of the reference (I_D = 0.62 uA on 1 Mohm), weak inversion; the ratio sets tz1 at tt} -300 260 0 0 0.2 0.2 {}
+T {outputs at 54/320 of the reference (I_D = 0.35 uA on 1 Mohm), weak inversion; the ratio sets tz1 at tt} -300 260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 100 0 0 {name=MF1 W=0.42 L=20 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -369,3 +369,80 @@ C {devices/lab_pin.sym} 1020 30 0 1 {name=l753 lab=PG}
 C {devices/lab_pin.sym} 980 0 0 0 {name=l754 lab=VSS}
 C {devices/lab_pin.sym} 1020 -30 0 1 {name=l755 lab=F13}
 C {devices/lab_pin.sym} 1020 0 0 1 {name=l756 lab=VDD}
+C {devices/lab_pin.sym} -280 570 0 0 {name=llift1 lab=LIFT}
+C {devices/lab_pin.sym} -30 570 0 0 {name=llift2 lab=LIFT}
+C {devices/lab_pin.sym} 220 570 0 0 {name=llift3 lab=LIFT}
+C {devices/lab_pin.sym} 470 570 0 0 {name=llift4 lab=LIFT}
+C {devices/lab_pin.sym} 720 570 0 0 {name=llift5 lab=LIFT}
+C {devices/lab_pin.sym} 970 570 0 0 {name=llift6 lab=LIFT}
+C {devices/lab_pin.sym} 1220 570 0 0 {name=llift7 lab=LIFT}
+C {devices/lab_pin.sym} 1470 570 0 0 {name=llift8 lab=LIFT}
+T {LIFT} -400 1000 0 0 0.2 0.2 {}
+T {holds element 1's Z at A, so Mpd keeps about 0.35 V of V_SD at every corner and range; LIFT can only sink, so it rests on VSS where Mpd's V_SG exceeds A (slow corners)} -400 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1150 0 0 {name=MT W=4 L=1 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 1180 0 1 {name=l_MT_d lab=TAIL}
+C {devices/lab_pin.sym} -320 1150 0 0 {name=l_MT_g lab=PG}
+C {devices/lab_pin.sym} -280 1120 0 1 {name=l_MT_s lab=VDD}
+C {devices/lab_pin.sym} -280 1150 0 1 {name=l_MT_b lab=VDD}
+T {tail, 1/80 of the reference: slow loop, bandwidth scales with the range} -260 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} -300 1300 0 0 {name=MI1 W=25 L=1 nf=5 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} -280 1330 0 1 {name=l_MI1_d lab=R}
+C {devices/lab_pin.sym} -320 1300 0 0 {name=l_MI1_g lab=A}
+C {devices/lab_pin.sym} -280 1270 0 1 {name=l_MI1_s lab=TAIL}
+C {devices/lab_pin.sym} -280 1300 0 1 {name=l_MI1_b lab=TAIL}
+T {senses A; regular Vt keeps TAIL near 1 V, clear of the load's V_GS} -260 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1300 0 0 {name=MI2 W=10 L=1 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 1330 0 1 {name=l_MI2_d lab=Q}
+C {devices/lab_pin.sym} -20 1300 0 0 {name=l_MI2_g lab=Z1}
+C {devices/lab_pin.sym} 20 1270 0 1 {name=l_MI2_s lab=TAIL}
+C {devices/lab_pin.sym} 20 1300 0 1 {name=l_MI2_b lab=TAIL}
+T {senses Z1; equal to MI1, so Z1 settles on A} 40 1280 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=ML1 W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l_ML1_d lab=Q}
+C {devices/lab_pin.sym} -20 1500 0 0 {name=l_ML1_g lab=Q}
+C {devices/lab_pin.sym} 20 1530 0 1 {name=l_ML1_s lab=VSS}
+C {devices/lab_pin.sym} 20 1500 0 1 {name=l_ML1_b lab=VSS}
+T {load diode; lvt for a low V_GS at nanoamps} 40 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -300 1500 0 0 {name=ML2 W=4 L=2 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} -280 1470 0 1 {name=l_ML2_d lab=R}
+C {devices/lab_pin.sym} -320 1500 0 0 {name=l_ML2_g lab=Q}
+C {devices/lab_pin.sym} -280 1530 0 1 {name=l_ML2_s lab=VSS}
+C {devices/lab_pin.sym} -280 1500 0 1 {name=l_ML2_b lab=VSS}
+T {load output} -260 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 1500 0 0 {name=MS W=10 L=0.5 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1470 0 1 {name=l_MS_d lab=LIFT}
+C {devices/lab_pin.sym} 280 1500 0 0 {name=l_MS_g lab=R}
+C {devices/lab_pin.sym} 320 1530 0 1 {name=l_MS_s lab=VSS}
+C {devices/lab_pin.sym} 320 1500 0 1 {name=l_MS_b lab=VSS}
+T {sink for the eight follower currents, 16 uA at slow_cold on 1 Mohm with a few mV across} 340 1480 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1150 0 0 {name=MLB W=160 L=1 nf=16 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 320 1180 0 1 {name=l_MLB_d lab=LIFT}
+C {devices/lab_pin.sym} 280 1150 0 0 {name=l_MLB_g lab=PG}
+C {devices/lab_pin.sym} 320 1120 0 1 {name=l_MLB_s lab=VDD}
+C {devices/lab_pin.sym} 320 1150 0 1 {name=l_MLB_b lab=VDD}
+T {half the PTAT current into LIFT, so MS keeps its gm where the followers carry nanoamps (fast_hot, 10 Mohm)} 340 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 600 1470 0 1 {name=l_cc_p lab=R}
+C {devices/lab_pin.sym} 600 1530 0 1 {name=l_cc_n lab=VSS}
+T {dominant pole of the lift loop, 2 pF} 640 1480 0 0 0.2 0.2 {}
