@@ -65,7 +65,19 @@ test fourier-thd-missing-node {a node with no table fails} -body {
 
 test fourier-thd-garbled {a THD that is not a number fails} -body {
     measure::fourier_thd [file join $cases fourier_garbled.log] v(out10)
-} -returnCodes error -match glob -result {*gives no THD*}
+} -returnCodes error -match glob -result {*'nan', not a number*}
+
+test fourier-thd-nan-first {a nan THD fails instead of giving the next table's} -body {
+    measure::fourier_thd [file join $cases fourier_nan_first.log] v(out10)
+} -returnCodes error -match glob -result {*THD of v(out10)*'nan', not a number*}
+
+test fourier-thd-none-first {a table without THD fails instead of giving the next table's} -body {
+    measure::fourier_thd [file join $cases fourier_no_thd_first.log] v(out10)
+} -returnCodes error -match glob -result {*v(out10)*gives no THD*}
+
+test fourier-thd-second-table {the second table is still read when the first is garbled} -body {
+    measure::fourier_thd [file join $cases fourier_nan_first.log] lag8
+} -result 3.96926
 
 test fourier-harmonic {magnitude of the first harmonic of the second table} -body {
     measure::fourier_harmonic [file join $cases fourier.log] lag8 1

@@ -24,7 +24,7 @@ proc measure::read_rows {path} {
         if {$line eq ""} continue
         set row {}
         foreach field [regexp -all -inline {\S+} $line] {
-            if {![string is double -strict $field]} {
+            if {![finite $field]} {
                 error "measure: $path line $number: '$field' is not a number"
             }
             lappend row [expr {double($field)}]
@@ -166,15 +166,26 @@ proc measure::fourier_thd {path node} {
     if {$start < 0} {
         error "measure: no fourier analysis of $node in $path"
     }
-    set rest [string range $text $start end]
-    if {![regexp -nocase {THD:\s*([-+0-9.eE]+)\s*%} $rest -> thd]
-        && ![regexp -nocase {Total Harmonic Distortion:\s*([-+0-9.eE]+)\s*percent} $rest -> thd]} {
+    set rest [string range $text [expr {$start + [string length $pattern]}] end]
+
+    # stop at the next table, so that an unreadable THD is never taken from another node
+    set next [string first "fourier analysis for" [string tolower $rest]]
+    if {$next >= 0} {
+        set rest [string range $rest 0 [expr {$next - 1}]]
+    }
+    if {![regexp -nocase {THD:\s*(\S+)\s*%} $rest -> thd]
+        && ![regexp -nocase {Total Harmonic Distortion:\s*(\S+)\s*percent} $rest -> thd]} {
         error "measure: fourier analysis of $node in $path gives no THD"
     }
-    if {![string is double -strict $thd]} {
-        error "measure: THD of $node in $path is not a number"
+    if {![finite $thd]} {
+        error "measure: THD of $node in $path is '$thd', not a number"
     }
     return [expr {double($thd)}]
+}
+
+# Only a finite decimal number; ngspice prints nan and inf where a result failed.
+proc measure::finite {text} {
+    regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text
 }
 
 proc measure::print {name value} {
@@ -289,7 +300,7 @@ proc measure::log_value {path name} {
     if {$found eq ""} {
         error "measure: $name is not in $path"
     }
-    if {![string is double -strict $found]} {
+    if {![finite $found]} {
         error "measure: $name in $path is '$found', not a number"
     }
     return [expr {double($found)}]
@@ -311,7 +322,7 @@ proc measure::fourier_harmonic {path node harmonic} {
         set fields [regexp -all -inline {\S+} $line]
         if {[llength $fields] >= 3 && [lindex $fields 0] eq $harmonic} {
             set magnitude [lindex $fields 2]
-            if {![string is double -strict $magnitude]} {
+            if {![finite $magnitude]} {
                 error "measure: harmonic $harmonic of $node in $path is not a number"
             }
             return [expr {double($magnitude)}]
