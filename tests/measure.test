@@ -10,6 +10,7 @@ source [file join $root bench post element.tcl]
 source [file join $root bench post ac.tcl]
 source [file join $root bench post thd.tcl]
 source [file join $root bench post startup.tcl]
+source [file join $root bench post loopbias.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -169,6 +170,110 @@ test settle-never {a waveform that ends outside the band fails} -body {
     measure::settle_time {0 1 2} {0 0.5 0.9} 1.0 0.01
 } -returnCodes error -match glob -result {*ends outside the band*}
 
+# SWINGS
+# 0.5 V with a 1 MHz burst of ten cycles from 10 us, sampled every 10 ns
+proc burst {amplitude} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 3000} {incr k} {
+        set t [expr {$k * 1e-8}]
+        set v 0.5
+        if {$t >= 10e-6 && $t < 20e-6} {
+            set v [expr {0.5 + $amplitude * sin(2.0 * $pi * 1e6 * ($t - 10e-6))}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    list $times $values
+}
+
+test swings-burst {ten cycles give twenty reversals} -body {
+    lassign [burst 0.1] times values
+    measure::swings $times $values 0.0 0.02
+} -result 20
+
+test swings-before-start {a burst that ends before the start is not counted} -body {
+    lassign [burst 0.1] times values
+    measure::swings $times $values 25e-6 0.02
+} -result 0
+
+test swings-small {a ripple under the threshold is not counted} -body {
+    lassign [burst 0.009] times values
+    measure::swings $times $values 0.0 0.02
+} -result 0
+
+test swings-monotonic {a settle from the rail has no reversal} -body {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 1e-6}]
+        lappend times $t
+        lappend values [expr {0.65 + 1.15 * exp(-$t / 1e-4)}]
+    }
+    measure::swings $times $values 0.0 0.02
+} -result 0
+
+test swings-short {a waveform that ends before the start fails} -body {
+    measure::swings {0 1e-6 2e-6} {0 0.1 0} 5e-6 0.02
+} -returnCodes error -match glob -result {*ends before*}
+
+test swings-ragged {unequal time and value lists fail} -body {
+    measure::swings {0 1e-6 2e-6} {0 0.1} 0.0 0.02
+} -returnCodes error -match glob -result {*matching*}
+
+# settle from 1.8 V to 0.65 V with a 1 ms time constant, with and without a
+# 50 mV ring of ten cycles at 1 MHz shortly after the ramp
+proc power_up {ring} {
+    set pi [expr {acos(-1.0)}]
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 100000} {incr k} {
+        set t [expr {$k * 1e-7}]
+        set v [expr {0.65 + 1.15 * exp(-$t / 1e-3)}]
+        if {$ring && $t >= 5e-6 && $t < 15e-6} {
+            set v [expr {$v + 0.05 * sin(2.0 * $pi * 1e6 * $t)}]
+        }
+        lappend times $t
+        lappend values $v
+    }
+    list $times $values
+}
+
+test startup-case-clean {a clean settle: 1% after 5.18 ms, no swing} -body {
+    lassign [power_up 0] times values
+    lassign [startup_case $times $values 0.65 1e-6] settled swings
+    list [near $settled 5.1757e-3 1e-3] $swings
+} -result {1 0}
+
+# twenty reversals in the ring and one where the settle takes over again
+test startup-case-ring {the ring is counted and the settling time is unchanged} -body {
+    lassign [power_up 1] times values
+    lassign [startup_case $times $values 0.65 1e-6] settled swings
+    list [near $settled 5.1757e-3 1e-3] $swings
+} -result {1 21}
+
+test startup-garbled {a garbled waveform fails} -setup {
+    set folder [makeDirectory startup_garbled]
+    set channel [open [file join $folder run.log] w]
+    foreach case {f10 f1 s10 s1} {
+        puts $channel "target_${case}_v = 0.65"
+    }
+    close $channel
+    foreach case {f10 f1 s10 s1} {
+        set channel [open [file join $folder startup_$case.dat] w]
+        puts $channel "0 1.8\n0.001 0.66\n0.006 0.65"
+        close $channel
+    }
+    set channel [open [file join $folder startup_s10.dat] a]
+    puts $channel "0.007 nan"
+    close $channel
+} -body {
+    startup_figures $folder
+} -cleanup {
+    removeDirectory startup_garbled
+} -returnCodes error -match glob -result {*startup_s10.dat*'nan' is not a number*}
+
 # RUN LOG AND FUNCTION ERROR
 test log-value {a printed figure is read} -body {
     measure::log_value [file join $cases function.log] out1_hi_v
@@ -229,6 +334,10 @@ test loop-missing {a missing loop run fails} -body {
 test thd-missing {a log without the fourier tables fails} -body {
     thd_figures [file join $cases function.log]
 } -returnCodes error -match glob -result {*no fourier analysis*}
+
+test loopbias-missing {a missing scaled-bias run fails} -body {
+    loopbias_figures [file join $cases no_such_folder]
+} -returnCodes error -match glob -result {*cannot read*loopbias_1_chain30_v.dat*}
 
 test startup-missing-target {a log without the targets fails} -body {
     startup_figures $cases

@@ -287,6 +287,46 @@ proc measure::settle_time {times values target tolerance} {
     return $settled
 }
 
+# Reversals of a waveform by more than threshold from its last extreme, from
+# time start on. A monotonic settle gives none and a ringing gives two a cycle.
+proc measure::swings {times values start threshold} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: swings need matching time and value lists"
+    }
+    if {$threshold <= 0.0} {
+        error "measure: the swing threshold must be positive"
+    }
+    if {[lindex $times end] <= $start} {
+        error "measure: the waveform ends before [expr {$start}] s"
+    }
+
+    set count 0
+    set direction 0
+    set extreme ""
+    foreach t $times v $values {
+        if {$t < $start} continue
+        if {$extreme eq ""} {
+            set extreme $v
+            continue
+        }
+        if {$direction == 0} {
+            if {abs($v - $extreme) > $threshold} {
+                set direction [expr {$v > $extreme ? 1 : -1}]
+                set extreme $v
+            }
+            continue
+        }
+        if {$direction * ($v - $extreme) > 0.0} {
+            set extreme $v
+        } elseif {$direction * ($extreme - $v) > $threshold} {
+            incr count
+            set direction [expr {-$direction}]
+            set extreme $v
+        }
+    }
+    return $count
+}
+
 # RUN LOG
 # Value of a figure that the deck printed as "name = number".
 proc measure::log_value {path name} {
