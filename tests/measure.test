@@ -283,21 +283,41 @@ test log-value-missing {a figure that was not printed fails} -body {
     measure::log_value [file join $cases function.log] out1_mid_v
 } -returnCodes error -match glob -result {*not in*}
 
-test function-error-exact {exact gains on both ranges give zero} -body {
-    expr {[function_error 0.45 0.85 0.45 0.85] < 1e-9}
+test function-error-exact {exact gains on every segment give zero} -body {
+    expr {[function_error 0.45 0.85 0.45 0.85 0.45 0.85] < 1e-9}
 } -result 1
 
-test function-error-order-a {worse range first} -body {
-    near [function_error 0.45 0.81 0.45 0.85] 10.0 1e-9
+test function-error-first {the 10 Mohm segment after power-up is the worst} -body {
+    near [function_error 0.45 0.81 0.45 0.83 0.45 0.83] 10.0 1e-9
 } -result 1
 
-test function-error-order-b {worse range second} -body {
-    near [function_error 0.45 0.85 0.45 0.77] 20.0 1e-9
+test function-error-second {the 1 Mohm segment is the worst} -body {
+    near [function_error 0.45 0.83 0.45 0.77 0.45 0.83] 20.0 1e-9
+} -result 1
+
+test function-error-third {the 10 Mohm segment after the change back is the worst} -body {
+    near [function_error 0.45 0.83 0.45 0.83 0.45 0.79] 15.0 1e-9
 } -result 1
 
 test function-error-sign {a gain twice too high is 100%} -body {
-    near [function_error 0.45 1.25 0.45 0.85] 100.0 1e-9
+    near [function_error 0.45 1.25 0.45 0.85 0.45 0.85] 100.0 1e-9
 } -result 1
+
+test function-error-swapped {readings in the wrong order are 200%} -body {
+    near [function_error 0.45 0.85 0.45 0.85 0.85 0.45] 200.0 1e-9
+} -result 1
+
+test function-figures {the worst error is printed from a run log} -body {
+    function_figures [file join $cases function.log]
+} -output "err_pct = 2.5\n"
+
+test function-missing-back {a log without the readings after the change back fails} -setup {
+    set path [makeFile "out10_lo_v = 0.45\nout10_hi_v = 0.85\nout1_lo_v = 0.45\nout1_hi_v = 0.85\n" function_short.log]
+} -body {
+    function_figures $path
+} -cleanup {
+    removeFile function_short.log
+} -returnCodes error -match glob -result {*back10_lo_v is not in*}
 
 # POST SCRIPTS ON MISSING OR WRONG INPUT
 test element-columns {an element sweep with three columns fails} -body {

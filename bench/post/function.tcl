@@ -1,16 +1,21 @@
 source [file join [file dirname [info script]] measure.tcl]
 
-proc function_error {out10_lo out10_hi out1_lo out1_hi} {
+# Worst transimpedance error in percent of the three range segments: 10 Mohm
+# after power-up, 1 Mohm after the change, 10 Mohm after the change back.
+proc function_error {out10_lo out10_hi out1_lo out1_hi back10_lo back10_hi} {
     set tz10 [expr {($out10_hi - $out10_lo) / 40e-9}]
     set tz1 [expr {($out1_hi - $out1_lo) / 400e-9}]
-    set error10 [expr {100.0 * abs($tz10 / 10e6 - 1.0)}]
-    set error1 [expr {100.0 * abs($tz1 / 1e6 - 1.0)}]
-    return [expr {max($error10, $error1)}]
+    set back10 [expr {($back10_hi - $back10_lo) / 40e-9}]
+    set errors [list \
+        [expr {100.0 * abs($tz10 / 10e6 - 1.0)}] \
+        [expr {100.0 * abs($tz1 / 1e6 - 1.0)}] \
+        [expr {100.0 * abs($back10 / 10e6 - 1.0)}]]
+    return [tcl::mathfunc::max {*}$errors]
 }
 
 proc function_figures {log} {
     set values {}
-    foreach name {out10_lo_v out10_hi_v out1_lo_v out1_hi_v} {
+    foreach name {out10_lo_v out10_hi_v out1_lo_v out1_hi_v back10_lo_v back10_hi_v} {
         lappend values [measure::log_value $log $name]
     }
     measure::print err_pct [function_error {*}$values]
