@@ -11,6 +11,8 @@ source [file join $root bench post ac.tcl]
 source [file join $root bench post thd.tcl]
 source [file join $root bench post startup.tcl]
 source [file join $root bench post loopbias.tcl]
+source [file join $root bench post pairlength.tcl]
+source [file join $root bench post thdideal.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -358,6 +360,21 @@ test thd-missing {a log without the fourier tables fails} -body {
 test loopbias-missing {a missing scaled-bias run fails} -body {
     loopbias_figures [file join $cases no_such_folder]
 } -returnCodes error -match glob -result {*cannot read*loopbias_1_chain30_v.dat*}
+
+test pairlength-missing {a missing element sweep fails} -body {
+    pairlength_figures [file join $cases no_such_folder]
+} -returnCodes error -match glob -result {*cannot read*pairlength_210x035.dat*}
+
+test thdideal-tables {each figure comes from its own table} -body {
+    set figures [thdideal_figures [file join $cases thdideal.log]]
+    list [dict get $figures thd10_drawn_pct] [dict get $figures thd10_ideal_pct] \
+        [near [dict get $figures lag8_drawn_mv] 4.25786 1e-6] \
+        [near [dict get $figures lag8_ideal_mv] 0.080941 1e-6]
+} -result {2.64376 0.42694 1 1}
+
+test thdideal-missing {a log without the ideal channel's table fails} -body {
+    thdideal_figures [file join $cases fourier.log]
+} -returnCodes error -match glob -result {*no fourier analysis of v(outd)*}
 
 test startup-missing-target {a log without the targets fails} -body {
     startup_figures $cases
