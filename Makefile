@@ -4,7 +4,7 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 CONFIG := signoff/boomr.toml
 CORNER ?= tt
 
-.PHONY: all netlists test check signoff sim clean
+.PHONY: all netlists test check signoff sim crossings mismatch clean
 
 all: netlists
 	signoff sim $(CONFIG) function --corner tt
@@ -28,6 +28,31 @@ signoff: netlists
 # one bench at one corner while designing: make sim BENCH=ac CORNER=slow_cold
 sim: netlists
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Corner runs outside CI, at most two ngspice processes at a time. Each run's
+# console and exit status are kept beside its folder, and the document is
+# written from them, misses and failed runs included.
+crossings: netlists
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@for corner in $$(tclsh doc/crossings.tcl corners); do \
+		echo "crossings: $$corner"; \
+		signoff sim bench/crossings.toml $$(tclsh doc/crossings.tcl benches) --corner $$corner \
+			--samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+		echo $$? > build/crossings/$$corner.status; \
+	done
+	tclsh doc/crossings.tcl crossings
+
+mismatch: netlists
+	@rm -rf build/mismatch
+	@mkdir -p build/mismatch
+	@for corner in $$(tclsh doc/crossings.tcl mismatch-corners); do \
+		echo "mismatch: $$corner"; \
+		signoff sim $(CONFIG) dc offset --corner $$corner --samples 30 -j 2 \
+			--out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
+		echo $$? > build/mismatch/$$corner.status; \
+	done
+	tclsh doc/crossings.tcl mismatch
 
 clean:
 	rm -rf build

@@ -314,7 +314,7 @@ C {devices/lab_pin.sym} 1480 110 0 1 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1480 80 0 1 {name=l64 lab=VSS}
 T {Start-up device. It pulls PB low while NB is at 0 V.} 1440 125 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 340 0 0 {name=MS3
-W=2
+W=8
 L=1
 nf=1
 mult=1
