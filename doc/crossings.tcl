@@ -240,7 +240,7 @@ proc crossings_document {benches} {
                     lappend failures "$name at $corner_name: $status"
                 } elseif {[string match "missed*" $status]} {
                     set cell "**[shown $worst] missed**"
-                    lappend misses "$name at $corner_name: [shown $worst] $row_unit against $row_limit ([dict get $row bench] bench, [dict get $run netlist] netlist)"
+                    lappend misses "$name at $corner_name: [string trim "[shown $worst] $row_unit"] against $row_limit ([dict get $row bench] bench, [dict get $run netlist] netlist)"
                 } elseif {[string match "met*" $status]} {
                     set cell [shown $worst]
                 } else {
@@ -387,7 +387,7 @@ proc mismatch_document {corners} {
                 dict set found $name $corner [shown $worst]
             } else {
                 dict set found $name $corner "**[shown $worst] $result**"
-                lappend misses "$name at $corner: [shown $worst] $unit against $limit, $where"
+                lappend misses "$name at $corner: [string trim "[shown $worst] $unit"] against $limit, $where"
             }
         }
     }
