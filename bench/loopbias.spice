@@ -61,7 +61,7 @@ XMS1 SX VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 XMS2 PB SX VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
-XMS3 SX NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1
+XMS3 SX NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 VSENSE VDD SENSE 0
