@@ -10,11 +10,13 @@ VLOAD1 load1 ibias1 0
 XREF1 load1 load1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Xptat10 vdd 0 0 ibias10 boomr_ptat
 VLOAD10 load10 ibias10 0
 XREF10 load10 load10 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 Xheld1 vdd 0 vdd held1 boomr_ptat
 VHELD1 held1 0 1.2

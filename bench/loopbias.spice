@@ -16,58 +16,76 @@ Xcfb IN B VREF SEL1M VDD VSS boomr_cfb
 XM1 D1 INM TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=200 nf=20
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM2 D2 INP TAIL VDD sky130_fd_pr__pfet_01v8_lvt L=4 W=200 nf=20
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM3 D1 D1 S3 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM4 D2 D1 S4 VSS sky130_fd_pr__nfet_01v8_lvt L=4 W=40 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM5 TAIL PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=32 nf=8
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM6 X6 D2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMC OUT NC X6 VSS sky130_fd_pr__nfet_01v8 L=0.5 W=64 nf=16
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XM7 OUT PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=128 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMB1 NB NB VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMB2 PB NB NR VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMB3 NB PB VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMB4 PB PB SENSE VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMB5 NC PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMB6 NC NC VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMS1 SX VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=20 W=0.42 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMS2 PB SX VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=1 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 XMS3 SX NB VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 VSENSE VDD SENSE 0
 XMBS PBS PBS VDD VDD sky130_fd_pr__pfet_01v8_lvt L=2 W=8 nf=2
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 FSCALE PBS VSS VSENSE {kota}
 XRB VSS NR VSS sky130_fd_pr__res_high_po W=0.35 L=11
 XRS3 VSS S3 VSS sky130_fd_pr__res_high_po W=0.35 L=11
@@ -99,11 +117,13 @@ VPTAT1 load1 iptat1 0
 Xload1 load1 load1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 Xptat10 vdd 0 0 iptat10 boomr_ptat
 VPTAT10 load10 iptat10 0
 Xload10 load10 load10 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=32
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0
 
 * CASES
 * The input scales with the chain's bias, so OUT stays at the middle of the range
