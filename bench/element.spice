@@ -6,7 +6,8 @@ VA a 0 0.4
 VSENSE bs b 0
 IB 0 bs 0
 BID vdd z I = 0.075u*(273.15+temper)/300.15
-X1 a b z vdd 0 boomr_element
+* LIFT on VSS: the element as it stands where the chain's lift rests
+X1 a b z vdd 0 0 boomr_element
 BUT ut 0 V = 1.380649e-23*(273.15+temper)/1.602177e-19
 
 .control

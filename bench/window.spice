@@ -8,11 +8,12 @@ VDD vdd 0 {vdd}
 VA1 a1 0 0.4005
 VB1 b1 0 0.3995
 BID1 vdd z1 I = 0.75u*(273.15+temper)/300.15
-X1 a1 b1 z1 vdd 0 boomr_element
+* LIFT on VSS: the element as it stands where the chain's lift rests
+X1 a1 b1 z1 vdd 0 0 boomr_element
 VA10 a10 0 0.4005
 VB10 b10 0 0.3995
 BID10 vdd z10 I = 0.075u*(273.15+temper)/300.15
-X10 a10 b10 z10 vdd 0 boomr_element
+X10 a10 b10 z10 vdd 0 0 boomr_element
 BUT ut 0 V = 1.380649e-23*(273.15+temper)/1.602177e-19
 
 .control
