@@ -490,14 +490,14 @@ C {devices/lab_pin.sym} 3020 -1000 0 1 {name=p100 sig_type=std_logic lab=VSS}
 T {opens the PMOS cascodes} 2960 -955 0 0 0.2 0.2 {}
 T {R_REF} 0 -250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -150 0 0 {name=RC
-L=7.4
+L=5.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -180 0 1 {name=p101 sig_type=std_logic lab=source_2}
 C {devices/lab_pin.sym} 0 -120 0 1 {name=p102 sig_type=std_logic lab=trim}
 C {devices/lab_pin.sym} -20 -150 0 0 {name=p103 sig_type=std_logic lab=VSS}
-T {range ratio trim, set at tt for ratio 10} 40 -160 0 0 0.2 0.2 {}
+T {range ratio trim: 10.35 at tt keeps fast_hot under 10.5 with the lifted chain} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 300 -150 0 0 {name=R1
 L=132
 model=res_high_po_1p41
