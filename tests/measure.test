@@ -140,6 +140,24 @@ test phase-margin-inverted {a loop gain of the wrong sign fails} -body {
     measure::phase_margin {1 10 100} {-10 -5 -0.1} {0 0 0}
 } -returnCodes error -match glob -result {*not positive*}
 
+# A magnitude falling from 10 to 0.1 while the phase climbs from 0 to 90 deg:
+# the compensation capacitor on the wrong node gave such a loop, which read
+# 264 to 285 deg of margin.
+test phase-margin-leading {a loop whose phase leads at unity fails} -body {
+    set pi [expr {acos(-1.0)}]
+    set freqs {}
+    set reals {}
+    set imags {}
+    for {set k 0} {$k <= 200} {incr k} {
+        set magnitude [expr {pow(10.0, 1.0 - $k / 100.0)}]
+        set phase [expr {$k / 200.0 * $pi / 2.0}]
+        lappend freqs [expr {pow(10.0, 3.0 + $k / 100.0)}]
+        lappend reals [expr {$magnitude * cos($phase)}]
+        lappend imags [expr {$magnitude * sin($phase)}]
+    }
+    measure::phase_margin $freqs $reals $imags
+} -returnCodes error -match glob -result {*leads*}
+
 test loop-tian-known {Tian's method on a known ngspice loop} -setup {
     set folder [makeDirectory loop_known]
     file copy -force [file join $cases loop_known.spice] $folder

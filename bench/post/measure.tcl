@@ -262,6 +262,12 @@ proc measure::phase_margin {freqs reals imags} {
             set p0 [lindex $unwrapped [expr {$k - 1}]]
             set p1 [lindex $unwrapped $k]
             set crossing [expr {$p0 + $fraction * ($p1 - $p0)}]
+            # A phase above its low-frequency value while the gain falls through
+            # unity is no minimum-phase loop, and 180 + phase would read as a
+            # margin above 180 deg; such a loop gets no margin.
+            if {$crossing > 0.0} {
+                error "measure: the loop's phase leads its low-frequency value at unity gain"
+            }
             return [expr {180.0 + $crossing}]
         }
     }
