@@ -50,23 +50,23 @@ The element bench sweeps one element at the 10 Mohm bias from zero to 1.4 I_F, f
      - slow_cold
      - fast_hot
    * - 210/0.35
-     - 2.51 %
-     - 2.92 %
-     - 0.26 %
+     - 2.64 %
+     - 3.20 %
+     - 0.32 %
    * - 300/0.5
-     - 1.81 %
-     - 2.23 %
-     - 0.67 %
+     - 1.86 %
+     - 2.28 %
+     - 1.08 %
    * - 600/1
      - 0.58 %
      - 0.63 %
-     - 0.45 %
+     - 0.47 %
    * - 300/1 (kept)
      - 0.35 %
      - 0.46 %
      - 0.33 %
 
-The squared term of the kept element is -0.059, -0.078 and -0.053 of I_F at tt, slow_cold and fast_hot, and the cubic term is 0.025 to 0.028. The 210/0.35, 300/0.5 and 600/1 rows were run on a plain SPICE copy of the element with the same devices before the schematic was drawn.
+The squared term of the kept element is -0.059, -0.078 and -0.053 of I_F at tt, slow_cold and fast_hot, and the cubic term is 0.025 to 0.028. The 210/0.35, 300/0.5 and 600/1 rows come from the pairlength bench. It writes the first cut's element into the deck with the pair's size changed and Mn, MnB and Mpd as drawn then, and scales each variant's bias until its I_F equals the drawn pair's (40 nA at tt), so the pairs are compared at equal resistance. At fast_hot the 0.35 and 0.5 um pairs do not come down to the drawn pair's 66 nA at any bias (343 and 78 nA), so their fast_hot figures are taken at lower resistance.
 
 Findings
 --------
@@ -113,8 +113,8 @@ Findings
    * - R7
      - On the channel at tt the THD is 2.85 % on 10 Mohm, against 0.35 % for the element law alone. V(M8) - V(G8) moves 4.7 mV at 1 kHz in phase with OUT, where the budget is 0.3 mV.
      - blocks thd10
-     - Cause: the follower's V_GS follows the element's common mode through the drain dependence of MnB (about 6 mV) and Mn (about 4 mV) over a 0.45 to 0.85 V sweep, so the elements near OUT change resistance with the output swing. In weak inversion the lvt NMOS shifts by 10.6, 10.1, 8.8 and 5.6 mV per volt of V_DS at L = 0.5, 1, 2 and 4 um, so length helps little. Attempts, thd bench at tt: Mn and MnB at L = 1 um 2.0 %, at L = 2 um 1.6 %; MnB as a self-cascode (upper device 3 times the lower in W/L) 1.45 % (1.93 % at slow_cold, 1.47 % at fast_hot), but the range ratio moved to 10.68 at tt and peak1 rose to 3.5 dB at slow_cold and 1.58 dB at fast_hot; with a 7 times self-cascode on MnB and another on Mn 0.79 %, but 4.8 to 8.8 dB of peaking from the top device's overlap on M. With an ideal sink and an ideal Mn drain the pair alone gives 0.59 %, part of it a quadrature term that grows with frequency. None was kept, and the row stays open with 2.85 % at tt.
-     - thd bench (thd10_pct, lag8_mv); element bench
+     - Cause: the follower's V_GS follows the element's common mode through the drain dependence of MnB (about 6 mV) and Mn (about 4 mV) over a 0.45 to 0.85 V sweep, so the elements near OUT change resistance with the output swing. In weak inversion the lvt NMOS shifts by 10.6, 10.1, 8.8 and 5.6 mV per volt of V_DS at L = 0.5, 1, 2 and 4 um, so length helps little. Attempts, thd bench at tt: Mn and MnB at L = 1 um 2.0 %, at L = 2 um 1.6 %; MnB as a self-cascode (upper device 3 times the lower in W/L) 1.45 % (1.93 % at slow_cold, 1.47 % at fast_hot), but the range ratio moved to 10.68 at tt and peak1 rose to 3.5 dB at slow_cold and 1.58 dB at fast_hot; with a 7 times self-cascode on MnB and another on Mn 0.79 %, but 4.8 to 8.8 dB of peaking from the top device's overlap on M. With MnB replaced by a sink copying a replica held at 0.4 V and Mn's drain held 1.0 V above G, the thdideal bench gives 0.43 % at tt, 0.75 % at slow_cold and 0.42 % at fast_hot, and V(M8) - V(G8) falls from 4.7 to 0.08 mV at tt. None was kept, and the row stays open with 2.85 % at tt.
+     - thd bench (thd10_pct, lag8_mv); element bench; thdideal bench
    * - R8
      - On 10 Mohm with C10 = 0.4 pF the transimpedance peaks 2.4 dB at tt and 5.1 dB at fast_hot, with the loop's phase margin near 88 deg.
      - blocks peak10, peak1
@@ -128,14 +128,14 @@ Findings
    * - R10
      - The PTAT output needs about 0.6 V of compliance at slow_cold, and the chain's pfet_01v8 reference leaves IBIAS at about 0.6 V there.
      - risks tz1 at slow_cold
-     - Not changed yet. The dc bench at slow_cold shows no loss of current, so the margin is thin but held.
-     - dc bench at slow_cold
+     - Not changed. The compliance bench at slow_cold puts IBIAS at 0.71 V on 1 Mohm against the PTAT output's compliance of 0.49 V (0.82 V against 0.41 V on 10 Mohm). The reference diode receives all but 0.06 % of the current that the output gives at 1.2 V.
+     - compliance bench at slow_cold
 
    * - R11
-     - R_T moves +27 % at ss and -14 % at ff (27 C, 1.8 V) at equal bias, beyond the +/-30 % row once the PTAT resistor's corner (about 11 %) is added.
+     - At equal bias (windowvariants bench, 27 C, 1.8 V) the first cut's chain moves +31 % and +17 % at ss and -15 % and -14 % at ff (1 and 10 Mohm), beyond the +/-30 % row once the PTAT resistor's corner (about 11 %) is added.
      - blocks tz1 at slow_cold, tz10 and function at the corners
-     - Cause found on a plain SPICE copy of the element: with an ideal 80 mV level shift in place of Mn and MnB, the PMOS half tracks to +5 % and -6 %. The NMOS half does not cancel, because V_GS(Mn) - V_GS(MnB) = n_n U_T ln N_f moves with the NMOS slope factor and with the drain dependence of two devices at very different V_DS (MnB at V_G, Mn at VDD - V_G). A longer Mpd (2 and 4 um) improved the temperature spread but not the process spread. Not fixed. A smaller N_f cuts the sensitivity but costs Mpd's headroom, so it goes with the lift of case 1.
-     - window bench on the plain SPICE copy; dc bench
+     - Cause from the windowvariants bench: with an ideal 80 mV level shift in place of Mn and MnB, the PMOS half tracks to +6 % and +7 % at ss and -6 % and -8 % at ff. The NMOS half does not cancel, because V_GS(Mn) - V_GS(MnB) = n_n U_T ln N_f moves with the NMOS slope factor and with the drain dependence of two devices at very different V_DS (MnB at V_G, Mn at VDD - V_G). Mpd at 2 and 4 um (W/L 60) narrows the 0 to 70 C change at tt from -21 % and -26 % to -12 % and -6 % (2 um) and -14 % and -12 % (4 um), but not the process spread (ss +42/+22 % and +40/+24 %, ff -16/-16 % and -18/-18 %). Fixed in the reworked element by N_f = 2 with the lift (see below).
+     - windowvariants bench; dc bench
 
 Second review of the plan
 -------------------------
@@ -152,7 +152,7 @@ Second review of the plan
    * - 1
      - At fast_hot on 10 Mohm the pair's V_SG is near zero and Mpd is not saturated, so R_T is low and the range ratio falls below 9.5.
      - blocks tz10, range_ratio
-     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.39 Mohm and a ratio of 9.05. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. A larger N_f was tried instead on the plain SPICE copy: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.5 U_T at fast_hot on 10 Mohm, but moves the range ratio at tt from 10.9 to 11.7 at equal PTAT ratio and widens the process spread of R11, so it was not adopted. The case is the project's row window_mpd and stays open.
+     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.39 Mohm and a ratio of 9.05. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. A larger N_f was tried in the windowvariants bench: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.8 U_T at fast_hot on 10 Mohm against 2.7, but moves the element's range ratio at tt from 10.9 to 11.6 at equal bias and widens the process spread of R11 (+41 % and +20 % at ss, -17 % and -15 % at ff), so it was not adopted. The case is the project's row window_mpd and stays open.
      - dc bench rows window_mpd, tz10, range_ratio
    * - 2
      - No bench puts the extracted chain in the loop, so the well capacitance could add peaking unseen.
