@@ -58,3 +58,86 @@ Each entry is a failure met while building the channel, with its cause and the f
 - The start-up pull-up, gate on VSS, outran the kick device at 0.2 uA, so the current sat 30 % high on 10 Mohm. The pull-up's gate moved to the NMOS cascode bias.
 - The output moved 1.9 % over the supply range through drain-induced barrier lowering in the 1 um PMOS mirror. Cascodes brought it to 0.1 %.
 - A strong-inversion load diode in the bench put IPTAT at 0.44 V at slow_cold and collapsed the output cascode. The bench load is now a weak-inversion diode like the chain's reference.
+
+## Power-up ringing
+- Seen: a copy of the function bench (1 us ramp, filter capacitor on VSS) rang at about 1 MHz, OUT 0.02 to 0.55 V at tt and 0.03 to 0.69 V at fast_hot for 120 to 150 us, while the startup row passed.
+- Cause: PG started at 0 V, so the chain's bias came down from far above nominal (Z1 0.85 V against 0.27 V). The loopbias bench gives a 1 Mohm phase margin below 45 deg above about 4.5 times nominal bias at tt and 2.5 times at fast_hot, and below zero at 100 times.
+- Fix: the filter capacitor on VDD, so the bias rises from zero. The startup bench counts OUT's swings (row startup_swings: 0 to 5 now, 173 to 496 with the old capacitor).
+
+## Supply ripple at OUT
+- Seen: psr bench (schematic), worst -4.9 dB at tt, -3.4 dB at slow_cold and -6.5 dB at fast_hot (10 Mohm, 100 kHz) against 20 dB.
+- Cause: the op-amp's input pair has its n-well on VDD and couples the supply into IN through its gate. The chain's Mn drains and distribution mirrors add -10.8 dB at 100 kHz and -17.3 dB at 1 kHz.
+- Attempt: the pair's well on TAIL cut the op-amp's path by about 30 dB but left the pair 0.14 V of V_SD at fast_hot (A0 67 dB, 49 nV/rtHz). Not kept. Not fixed.
+
+## Op-amp start-up device left on at the crossings
+- Seen: ota bench at fs and at ff, 0 C, 1.98 V: SX at 0.23 and 0.62 V, startup_ok 0, and 24 uA of extra supply current at ff, 0 C.
+- Cause: the pull-up MS1 (lvt) outran the pull-down MS3 (W = 2 um) where the NMOS is slow against the PMOS or NB is low.
+- Fix: MS3 at W = 8 um. SX is at most 17 mV at all nine corners (row ota_startup).
+
+## Inversion coefficient from gm/Id with an assumed slope factor
+- Seen: the dc bench (schematic) printed ic_n1 = -0.0095 at tt, ic_nb1 and ic_n1 negative at fast_hot, ic_pd1 = 0.65 and ic_ptat1 = 0.149 at tt, against 0.028 for the core from the ptat bench.
+- Cause: IC from gm/Id is very sensitive to n, and the kit's slope factors are 1.27 (pfet_01v8), 1.35 (nfet_01v8_lvt), 1.40 (pfet_01v8_lvt) and 1.43 (nfet_01v8) rather than 1.4. A normalized gm/Id above one gives a negative IC.
+- Fix: one replica per device role, with I_spec per square from its own sweep. The dc bench gives ic_ptat1 = 0.0284 at tt, as the ptat bench does.
+
+## DC sweep of the channel deck is slow
+- Seen: the first replica sweep, a 900-point dc sweep in the dc deck, took 5 min 44 s at tt, with gmin stepping at every point.
+- Cause: Newton iteration from the previous point does not converge in boomr_ptat. On copies, moving MS and MS2's gates off the kick node, or deleting C1 to C7, each removed it. The root cause is not established.
+- Fix: the replica sweep is a 1 s ramp in tran that reads each replica's own drain current. The ptat bench still sweeps in dc.
+
+## Weak-inversion slope read from an ammeter
+- Seen: the lvt PMOS replica gave n = 1.436 from its drain source's current but 1.403 from its own [id].
+- Cause: in dc the ammeter also carries gmin current (about 0.5 pA against 27 pA at V_SG = 0), and in tran it carries capacitive currents. The lvt devices' ln(I) slope keeps rising below V_GS = 0, so a sweep that starts at 0 V reads its end point.
+- Fix: the device's own [id], swept from -0.4 V.
+
+## PMOS diffusion read back as p-tap
+- Seen: Magic's full DRC on the first GDS gave 530 errors (p-tap spacing to n-well, nwell.4) around every PMOS.
+- Cause: the device cells were generated without their own wells so that tight shared wells could be drawn above them, and Magic's GDS reader decides per cell whether p-diffusion is a transistor or a p-tap.
+- Fix: the script flattens the cell before writing the GDS.
+
+## Latch-up taps in the junction wells
+- Seen: a 78 um junction well with taps at its ends only breaks LU.3 (15 um to an n-tap). The first taps, under end strips, stuck out of the well (diff/tap.10, nwell.1), and taps 0.36 um apart made notches (nwell.2a, hvi.5).
+- Fix: a tap 0.27 um under every tenth body strip and at the well's ends, each in a small bump of well.
+
+## Device cell made after the build cell was loaded
+- Seen: DRC errors around the origin from one capacitor finger.
+- Cause: magic::gencell_makecell leaves the new cell loaded, so later painting went into the device cell.
+- Fix: every device cell is made before the build cell is loaded.
+
+## Fringe capacitance of the strip metal
+- Seen: the first extraction put 169 fF on each junction node, 166 fF on Gk and 110 fF on Mk, most of it between the contact strips and the gates.
+- Fix: metal 1 on each source and drain strip is cut to a stub where its bus via lands. The nodes went to 137.6, 130 and 72.6 fF.
+
+## Device probes void on the extracted chain
+- Seen: with boomr_mepr's layout in signoff/boomr.toml, the dc bench stopped on "no such device m.x1c.xchain.xe1.xmnb" and the thd bench on "vector x10c.xchain.xe8.m is not available".
+- Cause: the extraction renumbers devices, and inner-net probes are rewritten to the extracted names only where the drawn cell sits at the deck's top, not inside boomr_channel.
+- Fix: the two decks instantiate the channel's cells at their top level and take device figures from node voltages and replicas.
+
+## Equal drain voltages by construction
+- Seen: with Mn's drain held at exactly twice V_G by an ideal source (a diagnosis copy, not in the repository), the dc bench's operating point settled with every G at about -5 mV and both follower devices off, tz10 at 0.08 Mohm.
+- Cause: with equal V_DS both devices carry zero current at G = 0 whatever M is, so the construction has a zero-current solution, which the operating point finds although it is unstable.
+- Fix: not built. The element holds V_DS alike where it matters (the lift below) instead.
+
+## Lift referenced to element 1's G
+- Seen: with the lift regulated to G1 less a PTAT offset, the dc bench found a second state with LIFT, every G and Z at VDD and the pair off (tt and slow_cold).
+- Cause: G1 follows LIFT through MnB when the pair turns off, so the loop L = G1 - c has a state at the rail.
+- Fix: the lift regulates element 1's Z against A. LIFT moves Z1 by one follower's gain and no G is in the loop.
+
+## Lift with MnB's body on VSS
+- Seen: tz10 rose from 9.9 to 31 Mohm at tt once LIFT rose to about 0.1 V.
+- Cause: MnB's source rose with its body left on VSS, so body effect cut the follower current to a third. Mpd's gate on LIFT then no longer matches MnB's V_GS.
+- Fix: MnB in its own p-well with its body on LIFT.
+
+## Lift amplifier with a starved input pair
+- Seen: the first lift amplifier (lvt PMOS pair, nfet_01v8 load at L = 2 um) held LIFT at G1 rather than 0.1 V below it, and MnB had 1 to 4 mV of V_DS at tt.
+- Cause: the load diode's V_GS (0.5 V at nanoamps) sat above the lvt pair's tail (about 0.5 V), so the pair had no V_SD.
+- Fix: pfet_01v8 pair, whose higher V_SG lifts TAIL near 1 V, over an lvt NMOS load.
+
+## Lift loop oscillation
+- Seen: a diagnosis bench (not in the repository) of power-up and a current step showed LIFT swinging 0.36 V peak to peak at about 160 kHz on 10 Mohm at tt, and OUT 64 mV.
+- Cause: the loop had three poles of like size: the amplifier's output, LIFT (eight Mpd gates and MnB sources) and Z1 behind Mpd. The tail was a sixteenth of the reference current.
+- Fix: tail at 1/80 of the reference, a 2 pF MIM capacitor on the amplifier's output, and half the PTAT current fed into LIFT so that MS keeps its gm where the followers carry nanoamps. The same bench then settles to under 0.1 mV after a step at all three corners, and the startup bench settles in 974 to 2208 us.
+
+## Phase margin above 180 deg
+- Seen: with the op-amp's Miller branch tied to D1 instead of D2 (a trial fault), the loop bench read 264 to 285 deg of phase margin at all three corners and the row passed, while the function bench's err_pct was 321 %.
+- Cause: the loop's phase led its low-frequency value at unity gain, and the margin was taken as 180 deg plus that phase.
+- Fix: the margin reader refuses a loop whose phase leads at unity gain (test phase-margin-leading).
