@@ -1,23 +1,155 @@
 * BOOMR DC transfer on both ranges, with the bias window, inversion and the split of R_T at the low end
-.include spice/boomr_channel.spice
 .include bench/harness.spice
 
 VDD vdd 0 {vdd}
 VR1 range1 0 {vdd}
 VR10 range10 0 0
-X1 vdd 0 range1 in1 out1 vref1 sel1 boomr_harness
-X1C vdd 0 vref1 in1 out1 sel1 sel1 boomr_channel
-X10 vdd 0 range10 in10 out10 vref10 sel10 boomr_harness
-X10C vdd 0 vref10 in10 out10 sel10 sel10 boomr_channel
 IPD1 in1 0 50n
 IPD10 in10 0 5n
 BUT ut 0 V = 1.380649e-23*(273.15+temper)/1.602177e-19
 
+* CHANNELS
+* The four cells of boomr_channel are placed here instead of the channel,
+* because signoff maps probes of the drawn chain's inner nets onto its
+* extraction only where the chain sits at the top of the deck.
+X1 vdd 0 range1 in1 out1 vref1 sel1 boomr_harness
+XOTA1 vdd 0 vref1 in1 out1 boomr_ota
+XCHAIN1 in1 out1 ibias1 vdd 0 boomr_mepr
+XPTAT1 vdd 0 sel1 ibias1 boomr_ptat
+XCFB1 in1 out1 vref1 sel1 vdd 0 boomr_cfb
+
+X10 vdd 0 range10 in10 out10 vref10 sel10 boomr_harness
+XOTA10 vdd 0 vref10 in10 out10 boomr_ota
+XCHAIN10 in10 out10 ibias10 vdd 0 boomr_mepr
+XPTAT10 vdd 0 sel10 ibias10 boomr_ptat
+XCFB10 in10 out10 vref10 sel10 vdd 0 boomr_cfb
+
+* CHAIN NODE COPIES
+* Every probe of the chain is written out here in full, because signoff
+* rewrites only literal names, and the control section loops over the copies.
+* Node k of range R is nR_k, with nR_0 on IN and nR_8 on OUT.
+BLIFT1 lift1 0 v=v(xchain1.lift)
+BPG1 pg1 0 v=v(xchain1.pg)
+BIBIAS1 ibias_copy1 0 v=v(ibias1)
+BN1_0 n1_0 0 v=v(in1)
+BN1_1 n1_1 0 v=v(xchain1.n1)
+BN1_2 n1_2 0 v=v(xchain1.n2)
+BN1_3 n1_3 0 v=v(xchain1.n3)
+BN1_4 n1_4 0 v=v(xchain1.n4)
+BN1_5 n1_5 0 v=v(xchain1.n5)
+BN1_6 n1_6 0 v=v(xchain1.n6)
+BN1_7 n1_7 0 v=v(xchain1.n7)
+BN1_8 n1_8 0 v=v(out1)
+BG1_1 g1_1 0 v=v(xchain1.xe1.g)
+BM1_1 m1_1 0 v=v(xchain1.xe1.m)
+BZ1_1 z1_1 0 v=v(xchain1.z1)
+BG1_2 g1_2 0 v=v(xchain1.xe2.g)
+BM1_2 m1_2 0 v=v(xchain1.xe2.m)
+BZ1_2 z1_2 0 v=v(xchain1.z2)
+BG1_3 g1_3 0 v=v(xchain1.xe3.g)
+BM1_3 m1_3 0 v=v(xchain1.xe3.m)
+BZ1_3 z1_3 0 v=v(xchain1.z3)
+BG1_4 g1_4 0 v=v(xchain1.xe4.g)
+BM1_4 m1_4 0 v=v(xchain1.xe4.m)
+BZ1_4 z1_4 0 v=v(xchain1.z4)
+BG1_5 g1_5 0 v=v(xchain1.xe5.g)
+BM1_5 m1_5 0 v=v(xchain1.xe5.m)
+BZ1_5 z1_5 0 v=v(xchain1.z5)
+BG1_6 g1_6 0 v=v(xchain1.xe6.g)
+BM1_6 m1_6 0 v=v(xchain1.xe6.m)
+BZ1_6 z1_6 0 v=v(xchain1.z6)
+BG1_7 g1_7 0 v=v(xchain1.xe7.g)
+BM1_7 m1_7 0 v=v(xchain1.xe7.m)
+BZ1_7 z1_7 0 v=v(xchain1.z7)
+BG1_8 g1_8 0 v=v(xchain1.xe8.g)
+BM1_8 m1_8 0 v=v(xchain1.xe8.m)
+BZ1_8 z1_8 0 v=v(xchain1.z8)
+
+BLIFT10 lift10 0 v=v(xchain10.lift)
+BPG10 pg10 0 v=v(xchain10.pg)
+BIBIAS10 ibias_copy10 0 v=v(ibias10)
+BN10_0 n10_0 0 v=v(in10)
+BN10_1 n10_1 0 v=v(xchain10.n1)
+BN10_2 n10_2 0 v=v(xchain10.n2)
+BN10_3 n10_3 0 v=v(xchain10.n3)
+BN10_4 n10_4 0 v=v(xchain10.n4)
+BN10_5 n10_5 0 v=v(xchain10.n5)
+BN10_6 n10_6 0 v=v(xchain10.n6)
+BN10_7 n10_7 0 v=v(xchain10.n7)
+BN10_8 n10_8 0 v=v(out10)
+BG10_1 g10_1 0 v=v(xchain10.xe1.g)
+BM10_1 m10_1 0 v=v(xchain10.xe1.m)
+BZ10_1 z10_1 0 v=v(xchain10.z1)
+BG10_2 g10_2 0 v=v(xchain10.xe2.g)
+BM10_2 m10_2 0 v=v(xchain10.xe2.m)
+BZ10_2 z10_2 0 v=v(xchain10.z2)
+BG10_3 g10_3 0 v=v(xchain10.xe3.g)
+BM10_3 m10_3 0 v=v(xchain10.xe3.m)
+BZ10_3 z10_3 0 v=v(xchain10.z3)
+BG10_4 g10_4 0 v=v(xchain10.xe4.g)
+BM10_4 m10_4 0 v=v(xchain10.xe4.m)
+BZ10_4 z10_4 0 v=v(xchain10.z4)
+BG10_5 g10_5 0 v=v(xchain10.xe5.g)
+BM10_5 m10_5 0 v=v(xchain10.xe5.m)
+BZ10_5 z10_5 0 v=v(xchain10.z5)
+BG10_6 g10_6 0 v=v(xchain10.xe6.g)
+BM10_6 m10_6 0 v=v(xchain10.xe6.m)
+BZ10_6 z10_6 0 v=v(xchain10.z6)
+BG10_7 g10_7 0 v=v(xchain10.xe7.g)
+BM10_7 m10_7 0 v=v(xchain10.xe7.m)
+BZ10_7 z10_7 0 v=v(xchain10.z7)
+BG10_8 g10_8 0 v=v(xchain10.xe8.g)
+BM10_8 m10_8 0 v=v(xchain10.xe8.m)
+BZ10_8 z10_8 0 v=v(xchain10.z8)
+
+* REPLICAS OF CHAIN DEVICES
+* Each element's follower, sink, diode and mirror output, and the distribution
+* reference, at the copied voltages, so that no current is read inside the
+* extracted chain. The lines are the schematic's, and the dc post script stops
+* the run when one differs from the chain's netlist. On the extraction at
+* slow_cold and fast_hot, replicas that carry one current in the chain (Mpd and
+* MO, Mn and MnB) differ by up to 1.1 %, so a replica current is good to about
+* 1 % there. Under mismatch each replica draws its own deviation, so its
+* current is then not that of the device it stands for.
+.subckt element_replica M G Z LIFT PG VDD VSS
+XMn VDD M G G sky130_fd_pr__nfet_01v8_lvt L=0.5 W=200 nf=10 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMnB G Z LIFT LIFT sky130_fd_pr__nfet_01v8_lvt L=0.5 W=100 nf=5 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMpd VSS LIFT Z Z sky130_fd_pr__pfet_01v8_lvt L=1 W=60 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+XMO Z PG VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=54 nf=6 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+.ends element_replica
+
+XCOPY1_1 m1_1 g1_1 z1_1 lift1 pg1 vdd 0 element_replica
+XCOPY1_2 m1_2 g1_2 z1_2 lift1 pg1 vdd 0 element_replica
+XCOPY1_3 m1_3 g1_3 z1_3 lift1 pg1 vdd 0 element_replica
+XCOPY1_4 m1_4 g1_4 z1_4 lift1 pg1 vdd 0 element_replica
+XCOPY1_5 m1_5 g1_5 z1_5 lift1 pg1 vdd 0 element_replica
+XCOPY1_6 m1_6 g1_6 z1_6 lift1 pg1 vdd 0 element_replica
+XCOPY1_7 m1_7 g1_7 z1_7 lift1 pg1 vdd 0 element_replica
+XCOPY1_8 m1_8 g1_8 z1_8 lift1 pg1 vdd 0 element_replica
+XREFERENCE1 ibias_copy1 ibias_copy1 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
+XCOPY10_1 m10_1 g10_1 z10_1 lift10 pg10 vdd 0 element_replica
+XCOPY10_2 m10_2 g10_2 z10_2 lift10 pg10 vdd 0 element_replica
+XCOPY10_3 m10_3 g10_3 z10_3 lift10 pg10 vdd 0 element_replica
+XCOPY10_4 m10_4 g10_4 z10_4 lift10 pg10 vdd 0 element_replica
+XCOPY10_5 m10_5 g10_5 z10_5 lift10 pg10 vdd 0 element_replica
+XCOPY10_6 m10_6 g10_6 z10_6 lift10 pg10 vdd 0 element_replica
+XCOPY10_7 m10_7 g10_7 z10_7 lift10 pg10 vdd 0 element_replica
+XCOPY10_8 m10_8 g10_8 z10_8 lift10 pg10 vdd 0 element_replica
+XREFERENCE10 ibias_copy10 ibias_copy10 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320 nf=32 ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29' pd='2*int((nf+1)/2) * (W/nf + 0.29)'
++ ps='2*int((nf+2)/2) * (W/nf + 0.29)' nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+
 * I_SPEC REPLICAS
 * One replica for each device role, with that role's model and length and
-* W = 10 um. Update a replica's L when its devices are resized: the control
-* section withholds the inversion figures while a length differs. NMOS gates and
-* PMOS sources follow the ramp, and every drain sits 0.5 V from its source.
+* W = 10 um. The dc post script stops the run when a chain role's model or L
+* differs from its replica, and the control section withholds the inversion
+* figures when the PTAT core's length does. NMOS gates and PMOS sources follow
+* the ramp, and every drain sits 0.5 V from its source.
 VREPLICA replica_drive 0 dc 0 pwl(0 -0.4 1 {vdd})
 VREPLICA_NDRAIN replica_ndrain 0 0.5
 VREPLICA_PDRAIN replica_drive replica_pdrain 0.5
@@ -62,19 +194,18 @@ let tz1_mohm = {$tz1_plot}.tz1_mohm
 print tz1_mohm tz10_mohm ratio
 
 * OPERATING POINT AT THE LOW INPUT
-* Figures named NAME1_R_v belong to element 1 on the R Mohm range. ngspice
-* reads a PMOS's [vds] and [vgs] as V_SD and V_SG, and a pair device's [vgs]
-* against its outer terminal, which carries its body. Inversion goes on to the
-* replica sweep as the largest I_D/(W/L) of each role and the pair's highest V_SG.
+* Figures named NAME1_R_v belong to element 1 on the R Mohm range. Voltages
+* come from the node copies and currents from the replicas. Inversion goes on
+* to the replica sweep as the largest I_D/(W/L) of each role and the pair's
+* highest V_SG, taken against each pair device's outer node.
 op
 set op_plot = $curplot
 let ut = v(ut)
 let split_err = 0
 let lengths_ok = 1
 foreach range 1 10
-  set chain = x{$range}c.xchain
-  set core = x{$range}c.xptat.xm1.{$nfet}
-  set reference = {$chain}.xmr.{$pfet}
+  set core = xptat{$range}.xm1.{$nfet}
+  set reference = xreference{$range}.{$pfet}
 
   let vds_nb = 10
   let vsd_pd = 10
@@ -83,21 +214,20 @@ foreach range 1 10
   let element_sum = 0
   let element_min = 1
   let element_max = 0
-  foreach role pd n nb mirror pair
+  foreach role pd n nb mirror
     let density_{$role} = 0
-    let misfit_{$role} = 0
   end
+  set previous = 0
   foreach k 1 2 3 4 5 6 7 8
-    set mpd = {$chain}.xe{$k}.xmpd.{$pfet_lvt}
-    set mn = {$chain}.xe{$k}.xmn.{$nfet_lvt}
-    set mnb = {$chain}.xe{$k}.xmnb.{$nfet_lvt}
-    set mp1 = {$chain}.xe{$k}.xmp1.{$pfet_lvt}
-    set mp2 = {$chain}.xe{$k}.xmp2.{$pfet_lvt}
-    set output = {$chain}.xmo{$k}.{$pfet}
+    set copy = xcopy{$range}_{$k}
+    set mpd = {$copy}.xmpd.{$pfet_lvt}
+    set mn = {$copy}.xmn.{$nfet_lvt}
+    set mnb = {$copy}.xmnb.{$nfet_lvt}
+    set output = {$copy}.xmo.{$pfet}
 
     * window
-    let vds = @m.{$mnb}[vds]
-    let vsd = @m.{$mpd}[vds]
+    let vds = v(g{$range}_{$k}) - v(lift{$range})
+    let vsd = v(z{$range}_{$k})
     let follower = @m.{$mnb}[id]
     if vds < vds_nb
       let vds_nb = vds
@@ -136,22 +266,15 @@ foreach range 1 10
     if density > density_mirror
       let density_mirror = density
     end
-    let vsg = @m.{$mp1}[vgs]
+    let vsg = v(n{$range}_{$previous}) - v(g{$range}_{$k})
     if vsg > vsg_pair
       let vsg_pair = vsg
     end
-    let vsg = @m.{$mp2}[vgs]
+    let vsg = v(n{$range}_{$k}) - v(g{$range}_{$k})
     if vsg > vsg_pair
       let vsg_pair = vsg
     end
-
-    * replica lengths
-    let misfit_pd = misfit_pd + abs(@m.{$mpd}[l]/@m.{$replica_pd}[l] - 1)
-    let misfit_n = misfit_n + abs(@m.{$mn}[l]/@m.{$replica_n}[l] - 1)
-    let misfit_nb = misfit_nb + abs(@m.{$mnb}[l]/@m.{$replica_nb}[l] - 1)
-    let misfit_mirror = misfit_mirror + abs(@m.{$output}[l]/@m.{$replica_mirror}[l] - 1)
-    let misfit_pair = misfit_pair + abs(@m.{$mp1}[l]/@m.{$replica_pair}[l] - 1)
-    let misfit_pair = misfit_pair + abs(@m.{$mp2}[l]/@m.{$replica_pair}[l] - 1)
+    set previous = $k
   end
   let ifol = ifol*1e9
   let vds_nb_ut = vds_nb/ut
@@ -164,15 +287,13 @@ foreach range 1 10
 
   let density_ptat = @m.{$core}[id]*@m.{$core}[l]/@m.{$core}[w]
   let density_ref = @m.{$reference}[id]*@m.{$reference}[l]/@m.{$reference}[w]
-  let misfit_ptat = abs(@m.{$core}[l]/@m.{$replica_ptat}[l] - 1)
-  let misfit_ref = abs(@m.{$reference}[l]/@m.{$replica_ref}[l] - 1)
-  foreach role ptat pd n nb mirror ref pair
+  foreach role ptat pd n nb mirror ref
     let density{$range}_{$role} = density_{$role}
-    let misfit = misfit_{$role}
-    if misfit > 1e-3
-      echo "replica length: the {$role} devices differ from their replica, inversion figures withheld"
-      let lengths_ok = 0
-    end
+  end
+  let misfit = abs(@m.{$core}[l]/@m.{$replica_ptat}[l] - 1)
+  if misfit > 1e-3
+    echo "replica length: the PTAT core differs from its replica, inversion figures withheld"
+    let lengths_ok = 0
   end
   let vsg_pair{$range} = vsg_pair
 
@@ -185,8 +306,8 @@ foreach range 1 10
   if $range = 1
     let tz = {$tz1_plot}.tz1_mohm*1e6
   end
-  let vr = v(x{$range}c.xptat.source_2)
-  let rref = vr/abs(@r.x{$range}c.xptat.xrc.x0.rbody[i])
+  let vr = v(xptat{$range}.source_2)
+  let rref = vr/abs(@r.xptat{$range}.xrc.x0.rbody[i])
   let element_mean = element_sum/8
   let dist = element_mean/@m.{$reference}[id]
   let spread = (element_max - element_min)/element_mean*100
@@ -203,16 +324,18 @@ foreach range 1 10
   echo "dist_spread{$range} = $&spread"
   echo "chain_law{$range} = $&chain_law"
 
-  * input end
-  set element = {$chain}.xe1
-  let vg = v({$element}.g)
-  let vds_n = @m.{$element}.xmn.{$nfet_lvt}[vds]
-  let vds_nb = @m.{$element}.xmnb.{$nfet_lvt}[vds]
-  let vsd_pd = @m.{$element}.xmpd.{$pfet_lvt}[vds]
+  * input end and lift
+  let lift = v(lift{$range})
+  let vg = v(g{$range}_1)
+  let vz = v(z{$range}_1)
+  let vds_n = v(vdd) - vg
+  let vds_nb = vg - lift
+  echo "lift{$range}_v = $&lift"
   echo "vg1_{$range}_v = $&vg"
+  echo "vz1_{$range}_v = $&vz"
   echo "vds_n1_{$range}_v = $&vds_n"
   echo "vds_nb1_{$range}_v = $&vds_nb"
-  echo "vsd_pd1_{$range}_v = $&vsd_pd"
+  echo "vsd_pd1_{$range}_v = $&vz"
 end
 echo "split_err_pct = $&split_err"
 

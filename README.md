@@ -92,11 +92,13 @@ The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tc
 
 ## Benches
 
-Benches are plain ngspice decks in `bench/`, one per figure group of the specification, and `signoff/boomr.toml` runs them at every corner. Where a figure needs more than a `meas`, a Tcl script in `bench/post/` reads what the deck wrote, and `tests/measure.test` checks those scripts against signals with known answers.
+Benches are plain ngspice decks in `bench/`, one per figure group of the specification, and `signoff/boomr.toml` runs them at every corner. Where a figure needs more than a `meas`, a Tcl script in `bench/post/` reads what the deck wrote, and `tests/measure.test` and `tests/replica.test` check those scripts against inputs with known answers.
+
+The dc and thd benches place the channel's four cells at the top of the deck instead of `boomr_channel`, because signoff maps probes of the chain's inner nets (`v(xchain1.xe8.m)`) onto the extraction only there. Extracted devices are renumbered, so the dc bench reads no device inside the chain. Voltages come from B-source copies of the chain's nodes, and currents from replica devices held at those copies. The dc post script stops the run when a replica's model or size differs from `build/netlist/boomr_mepr.spice`.
 
 | bench | figures |
 |---|---|
-| dc | tz1_mohm, tz10_mohm, ratio, and the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current, inversion coefficients) |
+| dc | tz1_mohm, tz10_mohm, ratio, and the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current, inversion coefficients), LIFT and element 1's G and Z on both ranges |
 | offset | vos_mv at zero input on 10 Mohm |
 | ac | bw1_khz, bw10_khz, peak1_db, peak10_db at the low, middle and high input of each range |
 | loop | pm1_deg, pm10_deg by Tian's method at the op-amp output |
