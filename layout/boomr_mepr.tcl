@@ -4,17 +4,27 @@
 set pair      {w 10 l 1 nf 30}     ;# Mp1, Mp2, pfet_01v8_lvt
 set diode     {w 10 l 1 nf 6}      ;# Mpd, pfet_01v8_lvt
 set follower  {w 20 l 0.5 nf 10}   ;# Mn, nfet_01v8_lvt
-set sink      {w 20 l 0.5 nf 1}    ;# each half of MnB, nfet_01v8_lvt
+set sink      {w 20 l 0.5 nf 5}    ;# MnB, nfet_01v8_lvt, two fingers left of Mn and three right
 set reference {w 10 l 1 nf 16}     ;# each half of MR, pfet_01v8
-set output    {w 10 l 1 nf 5}      ;# each half of MO1..MO8, pfet_01v8
+set output    {w 9 l 1 nf 3}       ;# each half of MO1..MO8, pfet_01v8
 set filter    {w 0.42 l 20 nf 14}  ;# fourteen series gates IBIAS to PG, lvt
 set capacitor {w 20 l 20 nf 7}     ;# MC, pfet_01v8_lvt, drawn finger by finger
 set elements 8
+
+# Lift block
+set tail      {w 4 l 1 nf 1}       ;# MT, pfet_01v8
+set input     {w 5 l 1 nf 1}       ;# each finger of MI1 and MI2, pfet_01v8
+set inputs    {D 1 2 1 1 1 2 1 D}  ;# MI1 five fingers, MI2 two, dummies at the ends
+set load      {w 4 l 2 nf 1}       ;# ML1, ML2, nfet_01v8_lvt
+set pull      {w 5 l 0.5 nf 2}     ;# MS, nfet_01v8
+set push      {w 10 l 1 nf 16}     ;# MLB, pfet_01v8
+set hold      {w 32 l 32}          ;# XCC, cap_mim_m3_1
 
 # FLOORPLAN
 set well_gap 1.27      ;# n-well to n-well of another net
 set dnw_gap 4.5        ;# n-well to deep n-well
 set island_gap 0.6     ;# diffusion islands within one row
+set split 0.84         ;# n-well strip between two p-wells in one deep n-well
 set tap_every 10       ;# a well tap under every tenth body strip (LU.3: 15 um)
 set spare 40           ;# free width in each element's slice of the NMOS row
 set track 0.7          ;# channel track pitch
@@ -165,11 +175,15 @@ proc strips_via1 {device strips y} {
     }
 }
 
-# Gate contacts j0..j1 joined by an m1 bar 0.5 um high; returns its centre line.
-proc gate_bar {device j0 j1} {
+# Gate contacts j0..j1 joined by an m1 bar 0.5 um high; returns its centre
+# line. With a second device of the same row, j1 counts in that one.
+proc gate_bar {device j0 j1 {last {}}} {
+    if {$last eq ""} {
+        set last $device
+    }
     set half [expr {([dict get $device l] - 0.16) / 2.0 + 0.06}]
     set left [expr {[gate_x $device $j0] - $half}]
-    set right [expr {[gate_x $device $j1] + $half}]
+    set right [expr {[gate_x $last $j1] + $half}]
     set y [pad_y $device]
     if {[dict get $device side] eq "top"} {
         rect m1 $left [expr {$y - 0.115}] $right [expr {$y + 0.385}]
@@ -263,17 +277,32 @@ proc tap_row {pmos x0 x1 y} {
 # DEVICE CELLS
 set cells(pair) [device pfet_01v8_lvt $pair top +15 -15]
 set cells(pair_dummy) [device pfet_01v8_lvt [dict replace $pair nf 1] top +15 -15]
-set cells(diode) [device pfet_01v8_lvt $diode top 15 15]
+set cells(diode) [device pfet_01v8_lvt $diode top 15 +15]
 set cells(follower) [device nfet_01v8_lvt $follower top -15 +15]
-set cells(sink_a) [device nfet_01v8_lvt $sink top +15 -15]
-set cells(sink_b) [device nfet_01v8_lvt $sink top -15 +15]
-set cells(sink_dummy) [device nfet_01v8_lvt $sink]
+set cells(sink_a) [device nfet_01v8_lvt [dict replace $sink nf 3] top -15 +15]
+set cells(sink_b) [device nfet_01v8_lvt [dict replace $sink nf 4] top -15 +15]
 set cells(reference) [device pfet_01v8 $reference top +15 15]
 set cells(output) [device pfet_01v8 $output top +15 -15]
 set cells(mirror_dummy) [device pfet_01v8 [dict replace $output nf 1]]
 set cells(filter_n) [device nfet_01v8_lvt $filter bottom]
 set cells(filter_p) [device pfet_01v8_lvt $filter]
 set cells(capacitor) [device pfet_01v8_lvt [dict replace $capacitor nf 1]]
+set cells(tail) [device pfet_01v8 $tail top +30 50]
+set cells(input_top) [device pfet_01v8 $input top 70 70]
+set cells(input_bottom) [device pfet_01v8 $input bottom 70 70]
+set cells(load) [device nfet_01v8_lvt [dict replace $load nf 2] top 50 +30]
+set cells(pull) [device nfet_01v8 [dict replace $pull nf 4] top -20 +30]
+set cells(push) [device pfet_01v8 $push top +15 -15]
+
+# The MIM is placed by its capm, like a device by its diffusion.
+set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$hold]
+load $cell
+box values -1000um -1000um 1000um 1000um
+select clear
+select area mimcap
+lassign [lmap value [select bbox] {magic::i2u $value}] x0 y0 x1 y1
+select clear
+set cells(hold) [dict create cell $cell dx0 $x0 dy0 $y0 width [expr {$x1 - $x0}] height [expr {$y1 - $y0}]]
 
 cellname create boomr_mepr_build
 load boomr_mepr_build
@@ -281,7 +310,8 @@ box values 0 0 0 0
 
 # ROWS AND TRACKS
 # Pair row on top, then the NMOS row 4.5 um clear of its wells, the channel,
-# and the band with the filter, the mirror and the filter capacitor.
+# and the band with the filter, the mirror, the filter capacitor and, under
+# the filter, the lift block.
 set pair_y0 0.0
 set pair_y1 [dict get $cells(pair) height]
 set track_n [expr {$pair_y0 + 0.9}]              ;# junction node, A, B, Mpd to VSS
@@ -291,8 +321,9 @@ set track_m [expr {$pair_y1 - 0.9}]              ;# pair to Mk
 set dnw_top [expr {$pair_y0 - 0.86 - $dnw_gap - 0.5}]
 set n_y1 [expr {$dnw_top - 1.03 - 0.34}]
 set n_y0 [expr {$n_y1 - [dict get $cells(follower) height]}]
-set track_vss [expr {$n_y0 + 0.9}]
-set track_vdd [expr {$n_y0 + 2.3}]
+set track_vdd [expr {$n_y0 + 0.9}]
+set track_lift [expr {$n_y0 + 2.0}]
+set track_vss [expr {$n_y0 + 3.1}]
 set track_gn [expr {$n_y1 - 0.9}]                ;# Gk in the NMOS row
 set dnw_bottom [expr {$n_y0 - 0.34 - 1.03}]
 
@@ -310,14 +341,18 @@ proc pair_well {device} {
 
 # ELEMENT
 # Mp1 in the left junction well, Mpd in its own well on Zk, Mp2 in the right
-# junction well, so that Mpd's centroid is the pair's. Below Mpd: a dummy, one
-# half of MnB, Mn in its p-well inside a deep n-well, the other half, a dummy.
-# Four m3 columns (Mk, Gk, Zk, VSS) run down over Mpd. The rest of the slice
-# in the NMOS row is kept free for the element's further devices.
+# junction well, so that Mpd's centroid is the pair's. Below Mpd one deep
+# n-well holds three p-wells parted by n-well strips: Mn on the element's axis
+# in its own well on Gk, two fingers of MnB in a well on LIFT to its left and
+# three in one to its right, each group with a dummy at its outer end. The
+# two-finger group sits 1.5 times as far out as the three-finger one, so that
+# MnB's centroid is Mn's. Five m3 columns (Mk, Gk, Zk, VSS, LIFT) run down over
+# Mpd. The rest of the slice in the NMOS row is kept free.
 proc element {k} {
-    global cells pair_y0 pair_y1 track_n track_z track_m n_y0 n_y1 \
-        track_vss track_vdd track_gn well_gap spare slice chain_x0
-    global mp1 mp2 mpd column_m column_g column_z column_s pwell_area
+    global cells pair_y0 pair_y1 track_n track_z track_m n_y0 n_y1 track_vss \
+        track_vdd track_lift track_gn well_gap split spare slice chain_x0
+    global mp1 mp2 mpd column_m column_g column_z column_s column_lift \
+        follower_area sink_area lift_span
 
     # PAIR AND DIODE
     set x [expr {$chain_x0 + ($k - 1) * $slice}]
@@ -346,46 +381,57 @@ proc element {k} {
     hwire m2 $track_g [gate_x $mp1($k) 0] [gate_x $mp2($k) $last] 0.4
     hwire m2 $track_m [strip_x $mp1($k) 1] [strip_x $mp2($k) $last] 0.6
 
-    # Mpd: source and well on Zk, gate and drain on VSS
-    set device $mpd($k)
-    set nf [dict get $device nf]
-    gate_bar $device 0 [expr {$nf - 1}]
-    foreach j [strips 1 $nf] {
-        strip_to_bar $device $j
-    }
-    hwire m2 $track_z [strip_x $device 0] [strip_x $device $nf] 0.6
-    strips_via1 $device [strips 0 $nf] $track_z
-    hwire m2 $track_n [strip_x $device 1] [strip_x $device [expr {$nf - 1}]] 0.6
-    strips_via1 $device [strips 1 $nf] $track_n
-
     set centre [centre_x $mpd($k)]
     set column_m($k) [expr {$centre - 1.5}]
     set column_g($k) [expr {$centre - 0.5}]
     set column_z($k) [expr {$centre + 0.5}]
     set column_s($k) [expr {$centre + 1.5}]
+    set column_lift($k) [expr {$centre + 2.5}]
+
+    # Mpd: source and well on Zk, gate on LIFT, drain on VSS
+    set device $mpd($k)
+    set nf [dict get $device nf]
+    set bar [gate_bar $device 0 [expr {$nf - 1}]]
+    hwire m2 $track_z [strip_x $device 0] [strip_x $device $nf] 0.6
+    strips_via1 $device [strips 0 $nf] $track_z
+    hwire m2 $track_n [strip_x $device 1] [strip_x $device [expr {$nf - 1}]] 0.6
+    strips_via1 $device [strips 1 $nf] $track_n
+    # The G track runs along the gate bars, so LIFT leaves the bar above it.
+    set lift_y [expr {$bar + 0.75}]
+    vwire m1 $column_lift($k) $bar [expr {$lift_y + 0.13}] 0.36
+    stack $column_lift($k) $lift_y
 
     # FOLLOWER AND SINK
-    # The p-well is kept to the rules' minimum around Mn and its tap, because
-    # it loads Gk.
-    set mn [place $cells(follower) [expr {$centre - ([dict get $cells(follower) width] - 0.68) / 2.0}] $n_y0]
-    set well_x0 [expr {[side_tap $mn left] - 0.13}]
-    set well_x1 [expr {[dict get $mn x1] + 0.34}]
+    # The p-wells are kept to the rules' minimum, because Mn's loads Gk and
+    # MnB's load LIFT.
+    set mn [place $cells(follower) [expr {$centre - [dict get $cells(follower) width] / 2.0}] $n_y0]
     set well_y0 [expr {$n_y0 - 0.34}]
     set well_y1 [expr {$n_y1 + 0.34}]
-    set pwell_area($k) [expr {($well_x1 - $well_x0) * ($well_y1 - $well_y0)}]
-    place_box [expr {$well_x0 - 1.03}] [expr {$well_y0 - 1.03}] [expr {$well_x1 + 1.03}] [expr {$well_y1 + 1.03}]
-    sky130::deep_nwell_draw
-    rect pwell $well_x0 $well_y0 $well_x1 $well_y1
-    set ring_x0 [expr {$well_x0 - 1.43}]
-    set ring_x1 [expr {$well_x1 + 1.43}]
-
-    set width [dict get $cells(sink_a) width]
-    set sink_a [place $cells(sink_a) [expr {$ring_x0 - 0.34 - $width}] $n_y0]
-    set sink_b [place $cells(sink_b) [expr {$ring_x1 + 0.34}] $n_y0]
-    set dummy_a [place $cells(sink_dummy) [expr {[side_tap $sink_a left] - 0.27 - $width}] $n_y0]
-    set dummy_b [place $cells(sink_dummy) [expr {[side_tap $sink_b right] + 0.27}] $n_y0]
-    if {[dict get $dummy_b x1] - [dict get $dummy_a x0] + $spare > $slice} {
+    set follower_x0 [expr {[side_tap $mn left] - 0.13}]
+    set follower_x1 [expr {[dict get $mn x1] + 0.34}]
+    set sink_b [place $cells(sink_b) [expr {$follower_x1 + $split + 0.34}] $n_y0]
+    set reach [expr {[gate_x $sink_b 1] - $centre}]
+    set offset [expr {0.29 + [dict get $sink_b l] / 2.0 + 1.5 * [dict get $sink_b pitch]}]
+    set sink_a [place $cells(sink_a) [expr {$centre - 1.5 * $reach - $offset}] $n_y0]
+    set sink_x0 [expr {[dict get $sink_a x1] + 0.34}]
+    set sink_x1 [expr {[dict get $sink_b x0] - 0.34}]
+    if {$sink_x0 + $split > $follower_x0} {
+        error "element $k: MnB's left group reaches Mn's p-well"
+    }
+    set lift_x0 [expr {[side_tap $sink_a left] - 0.13}]
+    set lift_x1 [expr {[side_tap $sink_b right] + 0.13}]
+    if {$lift_x1 - $lift_x0 + 2.86 + $spare > $slice} {
         error "element $k: the NMOS row leaves less than $spare um free in the slice"
+    }
+    set lift_span($k) [list $lift_x0 $lift_x1]
+    set follower_area($k) [expr {($follower_x1 - $follower_x0) * ($well_y1 - $well_y0)}]
+    set sink_area($k) [expr {($sink_x0 - $lift_x0 + $lift_x1 - $sink_x1) * ($well_y1 - $well_y0)}]
+    place_box [expr {$lift_x0 - 1.03}] [expr {$well_y0 - 1.03}] [expr {$lift_x1 + 1.03}] [expr {$well_y1 + 1.03}]
+    sky130::deep_nwell_draw
+    rect nwell $sink_x0 $well_y0 $follower_x0 $well_y1
+    rect nwell $follower_x1 $well_y0 $sink_x1 $well_y1
+    foreach {x0 x1} [list $lift_x0 $sink_x0 $follower_x0 $follower_x1 $sink_x1 $lift_x1] {
+        rect pwell $x0 $well_y0 $x1 $well_y1
     }
 
     # Mn: drains on VDD, sources on Gk, gate on Mk
@@ -396,30 +442,28 @@ proc element {k} {
     via2 $column_m($k) $track_m
     strips_via1 $mn [strips 1 $nf] $track_vdd
     strips_via1 $mn [strips 0 $nf] $track_gn
-    foreach x [list [expr {$well_x0 - 1.06}] [expr {$well_x1 + 1.06}]] {
+    foreach x [list [expr {$lift_x0 - 1.06}] [expr {$lift_x1 + 1.06}]] {
         centred $x $track_vdd 0.17
         sky130::mcon_draw
         via1 $x $track_vdd
     }
 
-    # MnB: drains on Gk, sources on VSS, gates on Zk
-    hwire m2 $track_gn [strip_x $sink_a 1] [strip_x $sink_b 0] 0.6
-    via1 [strip_x $sink_a 1] $track_gn
-    via1 [strip_x $sink_b 0] $track_gn
-    via1 [strip_x $sink_a 0] $track_vss
-    via1 [strip_x $sink_b 1] $track_vss
+    # MnB: drains on Gk, sources and dummies on LIFT, gates on Zk
+    hwire m2 $track_gn [strip_x $sink_a 2] [strip_x $sink_b 2] 0.6
+    strips_via1 $sink_a {2} $track_gn
+    strips_via1 $sink_b {0 2} $track_gn
+    strip_to_bar $sink_a 0
+    strip_to_bar $sink_b 4
+    strips_via1 $sink_a {0 1 3} $track_lift
+    strips_via1 $sink_b {1 3 4} $track_lift
     set track_zn [expr {$bar + 0.8}]
-    foreach device [list $sink_a $sink_b] {
-        gate_bar $device 0 0
-        set x [gate_x $device 0]
+    foreach {device j0 j1} [list $sink_a 1 2 $sink_b 0 2] {
+        gate_bar $device $j0 $j1
+        set x [gate_x $device $j0]
         vwire m1 $x $bar [expr {$track_zn + 0.2}] 0.36
         via1 $x $track_zn
     }
-    hwire m2 $track_zn [gate_x $sink_a 0] [gate_x $sink_b 0] 0.4
-    foreach dummy [list $dummy_a $dummy_b] {
-        tie_off $dummy {0 1}
-        strips_via1 $dummy {0 1} $track_vss
-    }
+    hwire m2 $track_zn [gate_x $sink_a 1] [gate_x $sink_b 0] 0.4
 
     # COLUMNS
     vwire m3 $column_g($k) $track_gn $track_g
@@ -431,12 +475,14 @@ proc element {k} {
     vwire m3 $column_s($k) $track_vss $track_n
     via2 $column_s($k) $track_n
     via2 $column_s($k) $track_vss
+    vwire m3 $column_lift($k) $track_lift $lift_y
+    via2 $column_lift($k) $track_lift
     return $track_zn
 }
 
 for {set k 1} {$k <= $elements} {incr k} {
     set track_zn($k) [element $k]
-    lappend columns $column_m($k) $column_g($k) $column_z($k) $column_s($k)
+    lappend columns $column_m($k) $column_g($k) $column_z($k) $column_s($k) $column_lift($k)
     lappend columns_z $column_z($k)
 }
 
@@ -471,6 +517,8 @@ set track_pg [expr {$track_ibias - 1.2}]
 # Halves of MR and MO1..MO8 in a mirror-symmetric row, so that every device's
 # centroid is the row's centre, with a dummy at each end. Sources and well on
 # VDD (even strips), gate contacts on top, the PG track over the gate bars.
+# The reference's fingers are 10 um wide against the outputs' 9 um, so its
+# gate bar lies above the PG track, just under the IBIAS track.
 set r_y1 [expr {$track_pg - 0.32 - 0.135}]
 set r_y0 [expr {$r_y1 - [dict get $cells(output) height]}]
 set track_rvdd [expr {$r_y0 + 0.9}]
@@ -484,7 +532,7 @@ for {set k 1} {$k <= $elements} {incr k} {
 }
 set order [concat D $order [lreverse $order] D]
 
-set filter_x0 3.0
+set filter_x0 4.0
 set mirror_x0 [expr {$filter_x0 + [dict get $cells(filter_p) width] + 8.0}]
 set x $mirror_x0
 foreach name $order {
@@ -526,7 +574,8 @@ foreach name $order {
     set x [expr {[dict get $device x1] + $island_gap}]
 }
 set mirror_x1 [expr {$x - $island_gap}]
-rect nwell [expr {$mirror_x0 - 0.18}] $tap_bottom [expr {$mirror_x1 + 0.18}] [expr {$r_y1 + 0.18}]
+rect nwell [expr {$mirror_x0 - 0.18}] $tap_bottom [expr {$mirror_x1 + 0.18}] \
+    [expr {$r_y0 + [dict get $cells(reference) height] + 0.18}]
 hwire m2 $track_rvdd [expr {$mirror_x0 + 0.1}] [expr {$mirror_x1 - 0.1}] 0.6
 
 for {set k 1} {$k <= $elements} {incr k} {
@@ -603,6 +652,159 @@ vwire m3 $x $middle $track_pg
 via2 $x $track_pg
 hwire m2 $track_pg [expr {$x - 0.2}] [expr {$capacitor_x1 - 0.4}] 0.4
 
+# LIFT BLOCK
+# One row under the filter: the load mirror ML1 and ML2 with a dummy at each
+# end, the input pair in its own well on TAIL, MT and MLB in a well on VDD, and
+# MS. MI1 and MI2 are interleaved finger by finger in the order of inputs,
+# each finger an island with TAIL on its left strip, so that the two share a
+# centroid and every finger carries its current the same way. MI1's gates (A)
+# are contacted on top and MI2's (Z1) below. XCC stands to the right of MS,
+# over the filter and the channel, with its top plate on R and its bottom
+# plate on VSS.
+set lift_y0 [expr {$tap_n - 11.5}]
+set track_low [expr {$lift_y0 + 0.7}]     ;# VSS, and VDD in the VDD well
+set track_tail [expr {$lift_y0 + 1.5}]
+set track_r [expr {$lift_y0 + 2.5}]
+set track_q [expr {$lift_y0 + 3.5}]
+set track_push [expr {$lift_y0 + 9.1}]    ;# MLB to LIFT
+set column_a 2.6
+
+# Load mirror: dummy and ML1, then ML2 and dummy
+set ml1 [place $cells(load) [expr {$filter_x0 + 1.2}] $lift_y0]
+set ml2 [place $cells(load) [expr {[dict get $ml1 x1] + $island_gap}] $lift_y0]
+side_tap $ml1 left
+set load_x1 [side_tap $ml2 right]
+gate_bar $ml1 1 0 $ml2
+strip_to_bar $ml1 0
+strip_to_bar $ml1 2
+strip_to_bar $ml2 2
+strips_via1 $ml1 {0 1} $track_low
+strips_via1 $ml2 {1 2} $track_low
+hwire m2 $track_low [strip_x $ml1 0] [strip_x $ml2 2] 0.3
+via1 [strip_x $ml1 2] $track_q
+via1 [strip_x $ml2 0] $track_r
+set x [strip_x $ml1 1]
+vwire m3 $x $track_low $track_vss
+via2 $x $track_low
+via2 $x $track_vss
+
+# Input pair
+set tail_x0 [expr {$load_x1 + 0.4}]
+set x [expr {$tail_x0 + 0.86}]
+set islands {}
+set input_1 {}
+set input_2 {}
+foreach name $inputs {
+    set cell [expr {$name == 2 ? $cells(input_bottom) : $cells(input_top)}]
+    set device [place $cell $x $lift_y0]
+    lappend islands $device
+    set x [expr {[dict get $device x1] + $island_gap}]
+    switch -- $name {
+        D {
+            tie_off $device {0 1}
+            strips_via1 $device {0 1} $track_tail
+        }
+        1 {
+            strips_via1 $device 0 $track_tail
+            strips_via1 $device 1 $track_r
+            lappend input_1 $device
+        }
+        2 {
+            strips_via1 $device 0 $track_tail
+            strips_via1 $device 1 $track_q
+            lappend input_2 $device
+        }
+    }
+}
+side_tap [lindex $islands 0] left
+set tail_x1 [expr {[side_tap [lindex $islands end] right] + 0.18}]
+rect nwell $tail_x0 [expr {$lift_y0 - 0.18}] $tail_x1 [expr {$lift_y0 + [dict get $cells(input_top) height] + 0.18}]
+set bar_a [gate_bar [lindex $input_1 0] 0 0 [lindex $input_1 end]]
+set bar_z [gate_bar [lindex $input_2 0] 0 0 [lindex $input_2 end]]
+hwire m2 $track_q [strip_x $ml1 2] [strip_x [lindex $input_2 end] 1] 0.3
+
+# A from the pair row's left end, Z1 from its channel track
+vwire m3 $column_a $bar_a $track_n
+via2 $column_a $track_n
+via2 $column_a $bar_a
+hwire m2 $bar_a [expr {$column_a - 0.2}] [gate_x [lindex $input_1 0] 0] 0.4
+via1 [gate_x [lindex $input_1 0] 0] $bar_a
+set column_z1 [gate_x [lindex $input_2 0] 0]
+stack $column_z1 $bar_z
+vwire m3 $column_z1 $bar_z $track_zc(1)
+via2 $column_z1 $track_zc(1)
+hwire m2 $track_zc(1) [expr {$column_z1 - 0.2}] [expr {$column_z(1) + 0.2}] 0.3
+
+# MT and MLB, gates on PG
+set push_x0 [expr {$tail_x1 + $well_gap}]
+set mt [place $cells(tail) [expr {$push_x0 + 0.86}] $lift_y0]
+set mlb [place $cells(push) [expr {[dict get $mt x1] + $island_gap}] $lift_y0]
+side_tap $mt left
+set push_x1 [expr {[side_tap $mlb right] + 0.18}]
+rect nwell $push_x0 [expr {$lift_y0 - 0.18}] $push_x1 [expr {$lift_y0 + [dict get $mlb height] + 0.18}]
+set nf [dict get $mlb nf]
+strips_via1 $mt 0 $track_low
+strips_via1 $mt 1 $track_tail
+strips_via1 $mlb [strips 0 $nf] $track_low
+strips_via1 $mlb [strips 1 $nf] $track_push
+hwire m2 $track_low [strip_x $mt 0] [strip_x $mlb $nf] 0.3
+hwire m2 $track_tail [strip_x [lindex $islands 0] 0] [strip_x $mt 1] 0.3
+set bar_push [gate_bar $mlb 0 [expr {$nf - 1}]]
+set bar_tail [gate_bar $mt 0 0]
+set x [gate_x $mt 0]
+vwire m1 $x [expr {$bar_tail - 0.25}] [expr {$bar_push + 0.25}] 0.5
+hwire m1 $bar_push $x [gate_x $mlb 0] 0.5
+set column_pg [gate_x $mlb [expr {$nf / 2}]]
+stack $column_pg $bar_push
+vwire m3 $column_pg $bar_push $track_pg
+via2 $column_pg $track_pg
+hwire m2 $track_pg [expr {$column_pg - 0.2}] [expr {[strip_x $filter_p [dict get $filter_p nf]] + 0.2}] 0.4
+set column_supply [strip_x $mt 0]
+vwire m3 $column_supply $track_low $track_vdd
+via2 $column_supply $track_low
+via2 $column_supply $track_vdd
+
+# MS with a dummy at each end: drain on LIFT, gate on R. LIFT rises to its
+# rail from MS's drain and meets MLB's drains on the way.
+set ms [place $cells(pull) [expr {$push_x1 + 0.4 + 0.68}] $lift_y0]
+side_tap $ms left
+set pull_x1 [side_tap $ms right]
+strip_to_bar $ms 0
+strip_to_bar $ms 4
+set bar_pull [gate_bar $ms 1 2]
+strips_via1 $ms {0 1 3 4} $track_low
+set x [expr {[gate_x $ms 1] - 0.1}]
+vwire m2 $x $track_r $bar_pull 0.3
+via1 $x $bar_pull
+set column_out [strip_x $ms 2]
+set y [expr {$lift_y0 + 4.4}]
+stack $column_out $y
+vwire m3 $column_out $y $track_lift
+via2 $column_out $track_push
+via2 $column_out $track_lift
+hwire m2 $track_push [strip_x $mlb 1] [expr {$column_out + 0.2}] 0.3
+hwire m2 $track_lift [lindex $lift_span(1) 0] [lindex $lift_span($elements) 1] 0.6
+
+# XCC: R reaches the top plate in m4 from an m3 island that keeps Magic's
+# 1.34 um from the capm. MS's VSS and the VSS rail meet the bottom plate in
+# m3 tabs, whose vias stay off the capm.
+set island [expr {$pull_x1 + 0.8}]
+set hold_y0 [expr {$track_vss - 0.5 - [dict get $cells(hold) height]}]
+set xcc [place $cells(hold) [expr {$island + 1.8}] $hold_y0]
+hwire m2 $track_r [strip_x $ml2 0] [expr {$island + 0.2}] 0.3
+via2 $island $track_r
+centred $island $track_r 0.32
+sky130::via3_draw
+rect m3 [expr {$island - 0.25}] [expr {$track_r - 0.3}] [expr {$island + 0.25}] [expr {$track_r + 0.3}]
+rect m4 [expr {$island - 0.25}] [expr {$track_r - 0.3}] [expr {[dict get $xcc x0] + 1.0}] [expr {$track_r + 0.3}]
+set x [expr {[dict get $xcc x0] - 0.5}]
+rect m3 [expr {$x - 0.3}] [expr {$track_low - 0.2}] [expr {[dict get $xcc x0] + 0.1}] [expr {$track_low + 0.2}]
+via2 $x $track_low
+hwire m2 $track_low [strip_x $ms 0] [expr {$x + 0.2}] 0.3
+set x [centre_x $xcc]
+rect m3 [expr {$x - 1.0}] [expr {[dict get $xcc y1] + 0.1}] [expr {$x + 1.0}] [expr {$track_vss + 0.2}]
+via2 $x $track_vss
+
 # SUPPLY COLUMNS
 foreach y [list $bar_p $tap_n] {
     stack $column_vss $y
@@ -641,5 +843,5 @@ load boomr_mepr
 select top cell
 gds write $out_dir/boomr_mepr.gds
 puts [format "boomr_mepr: %.2f x %.2f um" [magic::i2u [box width]] [magic::i2u [box height]]]
-puts [format "Mn p-well: %.1f um^2 each" $pwell_area(1)]
+puts [format "Mn p-well: %.1f um^2, MnB p-wells: %.1f um^2, in each element" $follower_area(1) $sink_area(1)]
 quit -noprompt

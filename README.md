@@ -19,7 +19,7 @@ The photodiode cathode sits on IN at VREF (0.4 V), the photocurrent leaves IN, a
 | cell | source | ports | function |
 |---|---|---|---|
 | `boomr_ota` | `xschem/boomr_ota.sch` | VDD VSS INP INM OUT | two-stage Miller op-amp, lvt PMOS input pair, own beta-multiplier bias with start-up |
-| `boomr_mepr` | `xschem/boomr_mepr.sch`, drawn by `layout/boomr_mepr.tcl` | A B IBIAS VDD VSS | eight elements (`xschem/boomr_element.sch`), their distribution mirror and its filter |
+| `boomr_mepr` | `xschem/boomr_mepr.sch`, drawn by `layout/boomr_mepr.tcl` | A B IBIAS VDD VSS | eight elements (`xschem/boomr_element.sch`), their distribution mirror and its filter, and the lift block that sets LIFT |
 | `boomr_ptat` | `xschem/boomr_ptat.sch` | VDD VSS SEL1M IPTAT | weak-inversion beta multiplier, K = 8, ten res_high_po units with nine shorted on 1 Mohm |
 | `boomr_cfb` | `xschem/boomr_cfb.sch` | IN OUT VREF SEL1M VDD VSS | C10 (0.82 pF) always in, 0.10 pF more on 1 Mohm, in cap_mim_m3_1 |
 | `boomr_channel` | `spice/boomr_channel.spice` | VDD VSS VREF IN OUT SEL1M_C SEL1M_R | the four cells |
@@ -32,12 +32,18 @@ SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SE
 
 ![boomr_mepr](doc/boomr_mepr.png)
 
-- The pair row holds the eight elements in chain order. Each junction well holds Mp2 of one element and Mp1 of the next on one diffusion, so the two share the strip on their node, and all seven junction wells are equal. Each Mpd sits in its own well on its Z node between the two halves of its pair, and a dummy finger tied to A or B closes each end of the row.
-- Below each Mpd, Mn stands in its own p-well inside a deep n-well tied to VDD, between the two halves of MnB, with a dummy at each end of the group. The rest of each element's slice in that row is free for the element's further devices.
+- The pair row holds the eight elements in chain order. Each junction well holds Mp2 of one element and Mp1 of the next on one diffusion, so the two share the strip on their node, and all seven junction wells are equal. Each Mpd sits in its own well on its Z node between the two halves of its pair, and a dummy finger tied to A or B closes each end of the row. Mpd's gate bar is taken up to a LIFT column above the row, clear of the G track that runs along the gate bars.
+- Below each Mpd one deep n-well tied to VDD holds three p-wells parted by n-well strips. Mn stands on the element's axis in its own p-well on G. MnB is split into two fingers on the left and three on the right, each group in a p-well on LIFT with a dummy at its outer end. The two-finger group sits 1.5 times as far from the axis as the three-finger group, so MnB's centroid is Mn's. The rest of each element's slice in that row is free.
 - The distribution mirror is one mirror-symmetric row of the halves of MR and MO1..MO8 with a dummy at each end. The bias filter and its capacitor MC sit beside it.
+- The lift block is one row under the filter. ML1 and ML2 stand side by side with a dummy at each outer end. MI1 and MI2 share an n-well on TAIL and are interleaved finger by finger (dummy, 1 2 1 1 1 2 1, dummy), each finger an island turned the same way, so the two share a centroid. MT and MLB share an n-well on VDD, and MS has a dummy at each end. A comes down from the left end of the pair row and Z1 from its channel track. XCC lies right of MS over the filter and the channel, and nothing under it uses metal 3 or via2.
 - Every size is a variable at the top of the script, and one procedure draws element k. A device is added to the element by giving its size a variable, making its cell with `device`, and placing and wiring it inside `element` in the free part of the slice.
 
-`signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and two benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The planted layout fault leaves out the deep n-well under Mn.
+| p-well (each element) | area |
+|---|---|
+| Mn, on G | 193 um² |
+| MnB, two wells on LIFT | 174 um² |
+
+`signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and two benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The planted layout fault leaves out the deep n-well under each element's Mn and MnB.
 
 ## Results
 
