@@ -1,7 +1,9 @@
 BOOMR design review
 ===================
 
-The plan was reviewed twice by reading alone, and both reviews were then checked against simulation of the first-cut schematics. This table keeps every finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Figures come from ``signoff sim signoff/boomr.toml BENCH --corner CORNER`` on the schematic netlists, unless a row says otherwise. Open findings are also rows of ``signoff/pending``.
+The plan was reviewed twice by reading alone, and both reviews were then checked against simulation of the first-cut schematics. The first cut was then reviewed by reading its netlists and benches and by runs of them, and the plan's revision after the first cut was reviewed by reading. These tables keep every finding with its failing case, its severity, the fix or the reason for none, and the run that covers it. Figures come from ``signoff sim signoff/boomr.toml BENCH --corner CORNER`` on the schematic netlists, unless a row says otherwise. Open findings are also rows of ``signoff/pending``.
+
+The first three sections record the first cut (element with N_f = 5, no lift, estimated well and wire loads). The later sections record the review of the first cut, the review of the plan's revision, and the reworked element on the drawn chain.
 
 Bias window and element law
 ---------------------------

@@ -433,7 +433,7 @@ C {devices/lab_pin.sym} 280 1500 0 0 {name=l_MS_g lab=R}
 C {devices/lab_pin.sym} 320 1530 0 1 {name=l_MS_s lab=VSS}
 C {devices/lab_pin.sym} 320 1500 0 1 {name=l_MS_b lab=VSS}
 T {sink for the eight follower currents, 16 uA at slow_cold on 1 Mohm with a few mV across} 340 1480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1150 0 0 {name=MLB W=160 L=1 nf=16 mult=1
+C {sky130_fd_pr/pfet_01v8.sym} 300 1150 0 0 {name=MLB W=640 L=1 nf=64 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -441,7 +441,7 @@ C {devices/lab_pin.sym} 320 1180 0 1 {name=l_MLB_d lab=LIFT}
 C {devices/lab_pin.sym} 280 1150 0 0 {name=l_MLB_g lab=PG}
 C {devices/lab_pin.sym} 320 1120 0 1 {name=l_MLB_s lab=VDD}
 C {devices/lab_pin.sym} 320 1150 0 1 {name=l_MLB_b lab=VDD}
-T {half the PTAT current into LIFT, so MS keeps its gm where the followers carry nanoamps (fast_hot, 10 Mohm)} 340 1130 0 0 0.2 0.2 {}
+T {twice the PTAT current into LIFT: LIFT must stay low-impedance where the followers carry nanoamps (fast_hot, 10 Mohm), or the signal it picks up from the chain's wiring peaks the response} 340 1130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 1 {name=l_cc_p lab=R}
 C {devices/lab_pin.sym} 600 1530 0 1 {name=l_cc_n lab=VSS}
