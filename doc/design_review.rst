@@ -154,13 +154,13 @@ Second review of the plan
    * - 1
      - At fast_hot on 10 Mohm the pair's V_SG is near zero and Mpd is not saturated, so R_T is low and the range ratio falls below 9.5.
      - blocks tz10, range_ratio
-     - Held. The dc bench gives Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.39 Mohm and a ratio of 9.05. The suggested lift of Mpd's gate and MnB's source on 10 Mohm is not built, because it needs a low-impedance sink near 0.1 V for eight follower currents that span 30 nA to 2 uA across the corners. A larger N_f was tried in the windowvariants bench: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.8 U_T at fast_hot on 10 Mohm against 2.7, but moves the element's range ratio at tt from 10.9 to 11.6 at equal bias and widens the process spread of R11 (+41 % and +20 % at ss, -17 % and -15 % at ff), so it was not adopted. The case is the project's row window_mpd and stays open.
+     - First cut: the dc bench gave Mpd 2.7 U_T at fast_hot on 10 Mohm, tz10 6.39 Mohm and a ratio of 9.05. Fixed in the reworked element by the lift (revision review V2 below): Mpd's V_SD is 12 to 16 U_T at every corner and tz10 is 7.98 Mohm at fast_hot. A larger N_f was tried in the windowvariants bench: N_f = 10 (MnB halved, I_D doubled) gives Mpd 3.8 U_T at fast_hot on 10 Mohm against 2.7, but moves the element's range ratio at tt from 10.9 to 11.6 at equal bias and widens the process spread of R11 (+41 % and +20 % at ss, -17 % and -15 % at ff), so it was not adopted.
      - dc bench rows window_mpd, tz10, range_ratio
    * - 2
      - No bench puts the extracted chain in the loop, so the well capacitance could add peaking unseen.
      - blocks the binding rows on the drawn chain
-     - Not built: the chain has no layout yet. The schematic carries 140 fF a junction well and 70 fF at each end as labelled estimates, above the plan's 100 fF budget, and the ladder peaking of R8 is already visible with them. The extracted chain in the closed loop is pending.
-     - pending until the chain is drawn
+     - The chain is drawn (layout/boomr_mepr.tcl) and signoff/boomr.toml simulates its Magic extraction in every channel bench. Every junction well is 811 um^2 and the wells bench gives 84.4 fF each to the supplies, 137.6 fF on the node in all. G carries 133 fF of wiring (51 fF to the supplies, 40 fF to M), against the first cut's 25 fF estimate. The dc and thd benches place the channel's cells at the top of the deck, so that their probes of the chain's nets reach the extraction, and read currents from replicas. On the first cut's layout the extracted chain agreed with the schematic within 0.12 % on tz and 4.7 % on thd10 at the three corners. On the reworked chain the extraction exposed peaking at fast_hot that the schematic did not show (L3 below).
+     - wells bench (row junction_well); every channel bench on the extracted chain
    * - 3
      - The start-up figure could pass with the PTAT stuck at zero current, because the target value was OUT's own final value.
      - blocks startup
@@ -171,3 +171,164 @@ Second review of the plan
      - blocks the control block
      - Not built: the control block does not exist yet. Its description in the pending list carries the rule that READY falls combinationally as soon as RANGE differs from the settled range, and that the logic bench checks it before the next clock edge.
      - pending until the control block is built
+
+Review of the first cut
+-----------------------
+
+The first cut's netlists and benches were read, and runs of them were checked. Each finding below was mended or is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - F1
+     - Function bench, 1 us ramp, first cut: OUT rang from 0 to 0.68 V at about 1 MHz for 100 to 150 us at tt and fast_hot while the startup row passed on OUT's final value. The filter capacitor on VSS held PG near 0 V, so the chain's bias started far above nominal, and the loop loses its margin above about 4.5 times nominal bias on 1 Mohm at tt (2.5 times at fast_hot), negative at 100 times.
+     - blocked start-up
+     - The feedback pole and zero, 1/(2 pi R (C_f + C_in)) and 1/(2 pi R C_f), move onto the 0.8 MHz crossover when the chain's resistance falls, and no op-amp change removes this with C_in/C_f near 12. The filter capacitor on VDD makes the chain's bias rise from zero, so the trajectory never passes above nominal. The op-amp's own bias is up within 10 us.
+     - startup bench, row startup_swings (the first cut gives 173 to 496 reversals); loopbias bench
+   * - F2
+     - The bias line filter capacitor held PG against VSS while the distribution mirrors sit on VDD, so above the filter corner every mirror's V_SG carried the supply ripple.
+     - risks the plan's supply budget
+     - The filter capacitor is an lvt PMOS gate held to VDD (2800 um^2, corner 590 to 880 Hz on both ranges at the three corners). The psr bench still misses its row by about 26 dB: the op-amp's input pair has its n-well on VDD and couples the supply into IN through its gate, and the chain's Mn drains add their own path (R13 below).
+     - mepr bench (filter_hz, filter10_hz); psr bench, row psr
+   * - F3
+     - A fourier log whose first table prints THD as nan returned the next table's THD (lag8, 3.97 %) as thd10.
+     - a failed measurement could pass thd10
+     - The reader stops at the next table and accepts only finite numbers. Nan and inf fail in every reader.
+     - measure tests fourier-thd-nan-first, fourier-thd-none-first, fourier-thd-second-table
+   * - F4
+     - The dc bench estimated inversion from gm/Id with n = 1.4 and printed negative coefficients (ic_n1 -0.0095 at tt) and a PTAT core five times the ptat bench's, so the specification's weak-inversion requirement was not shown.
+     - risks the weak-inversion requirement
+     - Each device role has a replica in the dc deck. I_spec per square comes from a ramp of the replica's own drain current at the same corner, and IC = I_D/(I_spec W/L). On the first cut the largest bias IC on 1 Mohm at 50 nA was 0.065 at tt and slow_cold and 0.083 at fast_hot, and the PTAT core gave 0.028 at tt as the ptat bench does.
+     - dc bench, row ic_bias (ic_bias_max1 at most 0.1)
+   * - F5
+     - The 25 fF estimate on G stood for Mn's p-well in its deep n-well and the wiring, where the kit's junction gives 60 to 90 fF at the drawn area.
+     - risks thd10 and peaking
+     - The chain is drawn, so every bench simulates the extraction instead of an estimate. Mn's p-well is at the rules' minimum, 193 um^2 (23 fF to the deep n-well), and G carries 133 fF of wiring in all.
+     - wells bench; every channel bench on the extracted chain
+   * - F6
+     - The function bench read the 10 Mohm high point at 3 ms, the instant at which the range pin and the input moved, and changed range in one direction only.
+     - function rows could read a transition
+     - Readings 100 us before each edge, 1 ms after an input step and 2 ms after a range change. The change back to 10 Mohm has its own readings, and err_pct is the worst of the three segments.
+     - function bench; measure tests function-error-*
+   * - F7
+     - Several entries above cited runs of a plain SPICE copy that was not in the repository.
+     - a figure could not be repeated
+     - The runs are block benches: pairlength (pair lengths), windowvariants (ideal level shift, longer Mpd, N_f = 10), thdideal (ideal sink and Mn drain) and compliance (R10). The entries above give their figures. Two diagnosis runs of the rework are not in the repository and say so where they are cited.
+     - pairlength, windowvariants, thdideal and compliance benches
+
+Review of the revision after the first cut
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - case
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - V1
+     - Slow_cold on 10 Mohm: with Mn's drain bootstrapped by a PMOS follower, MnB at a like V_DS plus its cascode needs V_G of 0.34 to 0.38 V, which elements 1 to 4 never reach. About 65 % of MnB's drain path stays and switches in and out each cycle, about 1 % THD from that path alone.
+     - blocks thd10
+     - No cascode was used. V_DS equal by construction (Mn's drain at twice V_G) has a zero-current solution at G = 0 that the operating point finds (doc/failures.md), so it was not built. The reworked element instead holds element 1's MnB at n U_T ln 2.5 plus n U_T ln N_f above LIFT wherever the lift is active (3.4 U_T at tt and 3.2 U_T at fast_hot on 1 Mohm). A bootstrapped Mn drain halved the THD but was not kept (attempt 3 under thd10 below). The row stays open.
+     - thd bench; dc bench (vg1, vds_n1, vds_nb1 on both ranges)
+   * - V2
+     - Fast_hot: V_SD(Mpd) = V_SG(pair) + n U_T ln N_f, so a larger N_f adds the same PTAT term everywhere, leaving V_SD 76 to 96 mV apart between ranges and the ratio about 9 % low.
+     - blocks range_ratio
+     - The lift regulates element 1's Z to n U_T ln 2.5 below A on both ranges, so Mpd's V_SD is the same on both ranges wherever LIFT can rise (0.36 to 0.37 V at tt and fast_hot), and N_f falls to 2. At slow_cold on 1 Mohm Mpd's V_SG exceeds the target and LIFT rests on VSS, so V_SD is 0.45 V there against 0.37 V on 10 Mohm, and the ratio misses at slow_cold instead of fast_hot.
+     - dc bench (vz1, lift on both ranges; row range_ratio)
+
+The reworked element
+--------------------
+
+The element keeps its topology. Three things changed after the first cut:
+
+- N_f is 2 instead of 5 (MnB 100/0.5 against Mn 200/0.5). The offset n U_T ln N_f between Mn and MnB moves with the NMOS slope factor, so a small N_f keeps the process spread of R11 small. The distribution outputs went from 100/1 to 54/1 to keep R_T.
+- MnB's source and body and Mpd's gate sit on a shared net LIFT, with MnB in its own p-well. The pseudo mirror is referenced to LIFT, so V_GS(MnB) = V_SG(Mpd) whatever LIFT is. A slow loop in boomr_mepr (MT, MI1, MI2, ML1, ML2, MS, MLB and a 2 pF MIM capacitor) raises LIFT until element 1's Z sits n U_T ln 2.5 below A. Mpd then has about 0.36 V of V_SD on both ranges wherever Mpd's own V_SG is smaller than that (tt and fast_hot), and LIFT rests on VSS where it is larger (slow_cold). LIFT can only sink, and it carries twice the PTAT current from MLB so that it stays low-impedance where the followers carry nanoamps.
+- The bias line filter capacitor is held to VDD (F2).
+
+The split below is printed by the dc bench on the extracted chain. The chain law is R_T I_D / U_T, and the other three factors are R_REF, U_T / V_R and 1/M.
+
+.. list-table:: dc bench, extracted chain
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow_cold
+     - fast_hot
+XX_SPLIT_TABLE
+
+Attempts on the rows still missed
+---------------------------------
+
+Each attempt names the run that measured it. Attempts marked as diagnosis runs were run on copies of the netlists that are not in the repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 8 50 30
+
+   * - row
+     - attempt
+     - what was tried
+     - figure reached
+XX_ATTEMPTS
+
+Findings during the rework
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - R12
+     - R_T had no factor split at the channel level, so the corner error could not be assigned to R_REF, the PTAT law, the distribution or the chain.
+     - risks tz1, tz10 and function at the corners
+     - The dc bench prints R_REF, V_R/U_T, M with its spread and the chain law on both ranges, and checks that they multiply back to tz (split_err_pct). On the first cut the chain law moved +22.5 % / -16.8 % on 1 Mohm and +16.7 % / -25.5 % on 10 Mohm (slow_cold / fast_hot) against the plan's +/-10 %, while R_REF moved +11.5 % / -12.0 %. The reworked chain's split is in the table above.
+     - dc bench (rref, vr_over_ut, dist, chain_law, split_err_pct)
+   * - R13
+     - Supply ripple reaches OUT: psr bench worst about -6 dB at the three corners (10 Mohm, 100 kHz), against 20 dB.
+     - misses the row psr
+     - Not fixed. Paths at tt on 10 Mohm: the op-amp's input pair has its n-well on VDD and couples into IN through its gate (+3.5 dB at 100 kHz), the chain's Mn drains (-10.8 dB at 100 kHz) and the distribution mirrors (-17.3 dB at 1 kHz). The pair's well on TAIL removes about 30 dB of the op-amp's path but leaves the pair 0.14 V at fast_hot (A0 67 dB, 49 nV/rtHz), so the first stage needs re-biasing first. The chain's paths would then still limit the row to about 5 to 10 dB.
+     - psr bench, row psr
+   * - R14
+     - make crossings, ota bench at fs and at ff, 0 C, 1.98 V: the start-up node SX stayed at 0.23 and 0.62 V, so MS2 kept pulling PB (140 uA against 116 uA of supply at ff, 0 C).
+     - start-up device not off at the crossings
+     - MS3 from 2 to 8 um wide. SX is at most 17 mV at all nine corners.
+     - ota bench, row ota_startup; make crossings
+   * - R15
+     - With the op-amp's Miller branch tied to D1 instead of D2 (a trial fault), the loop bench read 264 to 285 deg of phase margin at all three corners and the row passed, while the function bench's err_pct was 321 %.
+     - a broken loop could pass pm1 and pm10
+     - The margin reader refuses a loop whose phase leads its low-frequency value at unity gain.
+     - measure test phase-margin-leading; planted fault small_miller_cap (pm1)
+   * - L1
+     - G carries 133 fF of wiring on the extracted chain (40 fF to M, 36 fF to VDD, 30 fF to the two junction nodes, 20 fF to VSS) against the 25 fF estimate and R6's budget, so the follower tracks M less well.
+     - risks thd10, peaking
+     - Mn's p-well is at the rules' minimum and the metal on the source and drain strips is cut to stubs, which took G from 166 to 130 fF. Not reduced further.
+     - wells bench; thd bench on the extracted chain
+   * - L2
+     - Deleting the estimated loads lowers the bandwidth, because the estimates were raising the ladder's response at high frequency: on the first cut's extracted chain bw10 at slow_cold was 14.98 kHz against 15 kHz.
+     - risked bw10
+     - The reworked chain has more R_T margin at slow_cold, and bw10 at slow_cold is 18.2 kHz on its extraction with C10 unchanged.
+     - ac bench at slow_cold, extracted chain
+   * - L3
+     - The reworked chain peaked on its extraction at fast_hot (peak10 7.4 dB and peak1 2.7 dB at the high input) while its schematic showed none. A copy of the schematic's devices with the extraction's wiring capacitors (a diagnosis run) reproduced it (6.3 and 2.6 dB) and showed that LIFT picks up signal from the chain's G, M and N wiring: without LIFT's wiring capacitors the peaking halved, and with LIFT tied to VSS it vanished.
+     - broke peak10 and peak1 at fast_hot
+     - MLB feeds LIFT with twice the PTAT current (was half), so that MS's transconductance holds LIFT where the followers carry nanoamps. In the diagnosis copy this gave peak10 0 dB and peak1 0.83 to 0.89 dB at fast_hot. LIFT's rail is kept away from the signal wiring in the layout. N_f = 4 or 5 also removed the peaking but widened the ratio's spread (attempts above).
+     - ac bench at fast_hot, extracted chain
+   * - T1
+     - signoff labels every figure "schematic" in spec/values.csv and in its row lines also where boomr_mepr was simulated as its Magic extraction (its cells.spice says "extracted by Magic").
+     - the README's results table would name the wrong netlist
+     - A tool row in signoff/pending. doc/results.tcl names the netlist from the configuration's layout keys instead.
+     - signoff/pending (tool row)

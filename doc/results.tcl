@@ -58,7 +58,25 @@ proc shown {values} {
     return "$low to $high"
 }
 
-set table "| row | limit | tt | slow_cold | fast_hot | bench | netlist |\n|---|---|---|---|---|---|---|\n"
+# signoff's own netlist column reads "schematic" also for a drawn cell that it
+# simulated as its extraction, so the netlist is named from the configuration.
+set channel [open [file join $root signoff/boomr.toml] r]
+set config [read $channel]
+close $channel
+set drawn [regexp -all -inline {name = "([^"]+)"\s*\nlayout = } $config]
+set drawn_cells {}
+foreach {whole cell} $drawn {lappend drawn_cells $cell}
+if {[llength $drawn_cells] == 0} {
+    set run_netlist "schematic"
+} else {
+    set run_netlist "[join $drawn_cells {, }] extracted, the rest schematic"
+}
+if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
+    puts stderr "results: no commit for the run: $commit"
+    exit 1
+}
+
+set table "| row | limit | tt | slow_cold | fast_hot | bench | netlist | commit |\n|---|---|---|---|---|---|---|---|\n"
 foreach row $rows {
     set name [dict get $row name]
     set limit {}
@@ -80,8 +98,8 @@ foreach row $rows {
     }
     set bench [lindex [split [dict get $row figure] .] 0]
     set netlist "none"
-    if {[dict exists $netlists $name]} {set netlist [dict get $netlists $name]}
-    append table "| $name | [string trim $limit] | [join $cells { | }] | $bench | $netlist |\n"
+    if {[dict exists $netlists $name]} {set netlist $run_netlist}
+    append table "| $name | [string trim $limit] | [join $cells { | }] | $bench | $netlist | $commit |\n"
 }
 
 # README SECTION

@@ -47,7 +47,7 @@ SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SE
 
 ## Results
 
-All figures below come from `signoff run signoff/boomr.toml` on the schematic netlists, with estimated well and wire loads, before the chain was drawn. A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The last three rows are the project's own rows for the bias window. The table is written by `tclsh doc/results.tcl` after a sign-off run.
+All figures below come from one `signoff run signoff/boomr.toml`, whose commit the last column names, with boomr_mepr simulated as its Magic extraction inside the closed loop and the other cells as schematics. A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The rows after tempco are the project's own. The table is written by `tclsh doc/results.tcl` after a sign-off run. The drawn chain's own rows (chain_ratio and junction_well) come from `signoff run signoff/boomr_mepr.toml` and are given below the table.
 
 <!-- results: written by doc/results.tcl -->
 
@@ -93,6 +93,8 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | `make sim BENCH=ac CORNER=slow_cold` | one bench at one corner while designing |
 | `make layout` | draws the chain into `build/layout/boomr_mepr.gds` |
 | `make png` | redraws `doc/boomr_mepr.png` from the layout with KLayout |
+| `make crossings` | runs the block and channel benches at sf, fs, slow_hot, fast_cold and the two opposite passive corners, outside CI, and writes `doc/crossings.md` |
+| `make mismatch` | runs the 30 fixed-seed mismatch samples of the dc and offset benches at slow_cold and fast_hot, outside CI, and writes `doc/mismatch.md` |
 
 The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, and KLayout for the picture only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 
@@ -104,14 +106,18 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 
 | bench | figures |
 |---|---|
-| dc | tz1_mohm, tz10_mohm, ratio, and the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current, inversion coefficients), LIFT and element 1's G and Z on both ranges |
+| dc | tz1_mohm, tz10_mohm, ratio, the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current), inversion coefficients from replica sweeps (ic_bias_max1), the split of R_T (rref, vr_over_ut, dist, chain_law), LIFT and element 1's G and Z on both ranges |
 | offset | vos_mv at zero input on 10 Mohm |
 | ac | bw1_khz, bw10_khz, peak1_db, peak10_db at the low, middle and high input of each range |
 | loop | pm1_deg, pm10_deg by Tian's method at the op-amp output |
 | thd | thd10_pct from ngspice's `fourier`, and lag8_mv, the 1 kHz part of V(M8) - V(G8) |
 | power | p1_mw averaged over a transient on 1 Mohm |
-| startup | settle_us from 1 us and 1 ms supply ramps on both ranges, every node from zero |
-| function | err_pct from power-up through both ranges and a range change |
+| startup | settle_us from 1 us and 1 ms supply ramps on both ranges, every node from zero, and swings, OUT's reversals above 20 mV after the ramp |
+| function | err_pct from power-up through both ranges, a range change to 1 Mohm and back to 10 Mohm, read before each edge |
+| psr | psr_db, OUT ripple against VDD ripple at 1, 10 and 100 kHz on both ranges, through a 2 ohm supply with 100 nF |
 | noise | in_fa at 10 kHz from `.noise` |
 | tempco | tc_ppm from 0 to 70 C on both ranges |
-| window, element, mepr, ota, ptat | block benches used while sizing; no row reads them |
+| ota | startup_ok and the op-amp's own figures; the row ota_startup reads it |
+| chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
+| window, element, mepr, ptat | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
+| loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |
