@@ -17,7 +17,7 @@ set input     {w 5 l 1 nf 1}       ;# each finger of MI1 and MI2, pfet_01v8
 set inputs    {D 1 2 1 1 1 2 1 D}  ;# MI1 five fingers, MI2 two, dummies at the ends
 set load      {w 4 l 2 nf 1}       ;# ML1, ML2, nfet_01v8_lvt
 set pull      {w 5 l 0.5 nf 2}     ;# MS, nfet_01v8
-set push      {w 10 l 1 nf 16}     ;# MLB, pfet_01v8
+set push      {w 10 l 1 nf 64}     ;# MLB, pfet_01v8, a dummy finger at each end
 set hold      {w 32 l 32}          ;# XCC, cap_mim_m3_1
 
 # FLOORPLAN
@@ -216,28 +216,29 @@ proc tie_off {device strips} {
 }
 
 # TAPS
-# Well taps below a row at every tap_every-th body strip in xs and at the
-# last one, 0.27 um below the diffusion and tied to their strips by li. Each
-# gets a bump of n-well around it unless the caller draws the well deeper. A
-# tap at the row's end moves inward so that its bump stays inside the well.
-# Returns the lowest edge that the well must cover.
-proc row_taps {xs x0 x1 y0 {bump 1}} {
+# Well taps along a row at every tap_every-th body strip in xs and at the
+# last one, 0.27 um below the diffusion's edge y (or above it), tied to their
+# strips by li. Each gets a bump of n-well around it unless the caller draws
+# the well deeper. A tap at the row's end moves inward so that its bump stays
+# inside the well. Returns the outer edge that the well must cover.
+proc row_taps {xs x0 x1 y {bump 1} {side below}} {
+    set sign [expr {$side eq "below" ? -1 : 1}]
+    set inner [expr {$y + $sign * 0.27}]
+    set outer [expr {$inner + $sign * 0.41}]
     set last [expr {[llength $xs] - 1}]
-    set top [expr {$y0 - 0.27}]
-    set bottom [expr {$top - 0.41}]
     for {set index 0} {$index <= $last} {incr index} {
         if {$index % $::tap_every != 0 && $index != $last} continue
         set x [lindex $xs $index]
         set centre [expr {min(max($x, $x0 + 0.24), $x1 - 0.24)}]
-        rect nsd [expr {$centre - 0.205}] $bottom [expr {$centre + 0.205}] $top
-        rect nsc [expr {$centre - 0.085}] [expr {$bottom + 0.12}] [expr {$centre + 0.085}] [expr {$top - 0.12}]
-        rect li [expr {min($x, $centre) - 0.085}] [expr {$bottom + 0.04}] [expr {max($x, $centre) + 0.085}] [expr {$bottom + 0.37}]
-        rect li [expr {$x - 0.085}] [expr {$bottom + 0.04}] [expr {$x + 0.085}] [expr {$y0 + 0.1}]
+        rect nsd [expr {$centre - 0.205}] $outer [expr {$centre + 0.205}] $inner
+        rect nsc [expr {$centre - 0.085}] [expr {$outer - $sign * 0.12}] [expr {$centre + 0.085}] [expr {$inner + $sign * 0.12}]
+        rect li [expr {min($x, $centre) - 0.085}] [expr {$outer - $sign * 0.04}] [expr {max($x, $centre) + 0.085}] [expr {$outer - $sign * 0.37}]
+        rect li [expr {$x - 0.085}] [expr {$outer - $sign * 0.04}] [expr {$x + 0.085}] [expr {$y - $sign * 0.1}]
         if {$bump} {
-            rect nwell [expr {$centre - 0.42}] [expr {$bottom - 0.18}] [expr {$centre + 0.42}] [expr {$y0 - 0.18}]
+            rect nwell [expr {$centre - 0.42}] [expr {$outer + $sign * 0.18}] [expr {$centre + 0.42}] [expr {$y + $sign * 0.18}]
         }
     }
-    return [expr {$bottom - 0.18}]
+    return [expr {$outer + $sign * 0.18}]
 }
 
 # Tap column beside the diffusion, full height, tied by li to the end strip.
@@ -277,7 +278,7 @@ proc tap_row {pmos x0 x1 y} {
 # DEVICE CELLS
 set cells(pair) [device pfet_01v8_lvt $pair top +15 -15]
 set cells(pair_dummy) [device pfet_01v8_lvt [dict replace $pair nf 1] top +15 -15]
-set cells(diode) [device pfet_01v8_lvt $diode top 15 +15]
+set cells(diode) [device pfet_01v8_lvt $diode bottom 15 +15]
 set cells(follower) [device nfet_01v8_lvt $follower top -15 +15]
 set cells(sink_a) [device nfet_01v8_lvt [dict replace $sink nf 3] top -15 +15]
 set cells(sink_b) [device nfet_01v8_lvt [dict replace $sink nf 4] top -15 +15]
@@ -292,7 +293,7 @@ set cells(input_top) [device pfet_01v8 $input top 70 70]
 set cells(input_bottom) [device pfet_01v8 $input bottom 70 70]
 set cells(load) [device nfet_01v8_lvt [dict replace $load nf 2] top 50 +30]
 set cells(pull) [device nfet_01v8 [dict replace $pull nf 4] top -20 +30]
-set cells(push) [device pfet_01v8 $push top +15 -15]
+set cells(push) [device pfet_01v8 [dict replace $push nf [expr {[dict get $push nf] + 2}]] top +15 +25]
 
 # The MIM is placed by its capm, like a device by its diffusion.
 set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 {*}$hold]
@@ -346,12 +347,15 @@ proc pair_well {device} {
 # in its own well on Gk, two fingers of MnB in a well on LIFT to its left and
 # three in one to its right, each group with a dummy at its outer end. The
 # two-finger group sits 1.5 times as far out as the three-finger one, so that
-# MnB's centroid is Mn's. Five m3 columns (Mk, Gk, Zk, VSS, LIFT) run down over
-# Mpd. The rest of the slice in the NMOS row is kept free.
+# MnB's centroid is Mn's. Four m3 columns (Mk, Gk, Zk, VSS) run down to the
+# NMOS row. LIFT never enters the pair row or passes over Mn: it rises on
+# MnB's outer dummy strip and reaches Mpd's gate bar, which is at the bottom,
+# in m2 through the gap above the deep n-well. The rest of the slice in the
+# NMOS row is kept free.
 proc element {k} {
     global cells pair_y0 pair_y1 track_n track_z track_m n_y0 n_y1 track_vss \
         track_vdd track_lift track_gn well_gap split spare slice chain_x0
-    global mp1 mp2 mpd column_m column_g column_z column_s column_lift \
+    global mp1 mp2 mpd column_m column_g column_z column_s \
         follower_area sink_area lift_span
 
     # PAIR AND DIODE
@@ -362,13 +366,14 @@ proc element {k} {
     set nf [dict get $cells(pair) nf]
     set last [expr {$nf - 1}]
     # The junction well's ends are Mp2's left and Mp1's right; the shared
-    # strip gets the same tap from both.
-    foreach {device x0 x1} [list $mp1($k) -1e9 [dict get $mp1($k) x1] \
-            $mp2($k) [dict get $mp2($k) x0] 1e9 \
-            $mpd($k) [dict get $mpd($k) x0] [dict get $mpd($k) x1]] {
+    # strip gets the same tap from both. Mpd's taps sit above it, clear of
+    # its gate bar.
+    foreach {device x0 x1 y side} [list $mp1($k) -1e9 [dict get $mp1($k) x1] $pair_y0 below \
+            $mp2($k) [dict get $mp2($k) x0] 1e9 $pair_y0 below \
+            $mpd($k) [dict get $mpd($k) x0] [dict get $mpd($k) x1] $pair_y1 above] {
         pair_well $device
         set body [strips 0 [dict get $device nf]]
-        row_taps [strips_x $device $body] $x0 $x1 $pair_y0
+        row_taps [strips_x $device $body] $x0 $x1 $y 1 $side
     }
     foreach device [list $mp1($k) $mp2($k)] {
         hwire m2 $track_n [expr {[dict get $device x0] + 0.1}] [expr {[dict get $device x1] - 0.1}] 0.6
@@ -379,14 +384,23 @@ proc element {k} {
     }
     set track_g [expr {[pad_y $mp1($k)] + 0.135}]
     hwire m2 $track_g [gate_x $mp1($k) 0] [gate_x $mp2($k) $last] 0.4
-    hwire m2 $track_m [strip_x $mp1($k) 1] [strip_x $mp2($k) $last] 0.6
 
+    # Mk and Gk come down through the gap between Mp1's well and Mpd's, and
+    # Mk crosses Mpd in m3 above the G track, so that neither passes over
+    # Mpd's gates, which are on LIFT.
     set centre [centre_x $mpd($k)]
-    set column_m($k) [expr {$centre - 1.5}]
-    set column_g($k) [expr {$centre - 0.5}]
+    set gap [expr {[dict get $mpd($k) x0] - (0.36 + $well_gap) / 2.0}]
+    set column_m($k) [expr {$gap + 0.35}]
+    set column_g($k) [expr {$gap - 0.35}]
     set column_z($k) [expr {$centre + 0.5}]
     set column_s($k) [expr {$centre + 1.5}]
-    set column_lift($k) [expr {$centre + 2.5}]
+    set bridge_x [expr {[dict get $mpd($k) x1] + (0.36 + $well_gap) / 2.0}]
+    set bridge_y [expr {$track_g + 0.75}]
+    hwire m2 $track_m [strip_x $mp1($k) 1] [expr {$column_m($k) + 0.2}] 0.6
+    hwire m2 $track_m [expr {$bridge_x - 0.2}] [strip_x $mp2($k) $last] 0.6
+    hwire m3 $bridge_y [expr {$column_m($k) - 0.2}] [expr {$bridge_x + 0.2}] 0.4
+    vwire m3 $bridge_x $track_m $bridge_y
+    via2 $bridge_x $track_m
 
     # Mpd: source and well on Zk, gate on LIFT, drain on VSS
     set device $mpd($k)
@@ -394,12 +408,16 @@ proc element {k} {
     set bar [gate_bar $device 0 [expr {$nf - 1}]]
     hwire m2 $track_z [strip_x $device 0] [strip_x $device $nf] 0.6
     strips_via1 $device [strips 0 $nf] $track_z
-    hwire m2 $track_n [strip_x $device 1] [strip_x $device [expr {$nf - 1}]] 0.6
     strips_via1 $device [strips 1 $nf] $track_n
-    # The G track runs along the gate bars, so LIFT leaves the bar above it.
-    set lift_y [expr {$bar + 0.75}]
-    vwire m1 $column_lift($k) $bar [expr {$lift_y + 0.13}] 0.36
-    stack $column_lift($k) $lift_y
+    # Two VSS plates in m2, one on each side of the Z track, cover Mpd's
+    # gates, so that the M and G metal around Mpd does not couple to LIFT.
+    set left [expr {[dict get $device x0] + 0.05}]
+    set right [expr {[dict get $device x1] - 0.05}]
+    rect m2 $left [expr {$track_n - 0.3}] $right [expr {$track_z - 0.6}]
+    rect m2 $left [expr {$track_z + 0.6}] $right [expr {$track_m + 0.4}]
+    set plate_y [expr {($track_z + $track_m) / 2.0 + 0.5}]
+    set lift_x [gate_x $device [expr {$nf - 1}]]
+    set lift_bar $bar
 
     # FOLLOWER AND SINK
     # The p-wells are kept to the rules' minimum, because Mn's loads Gk and
@@ -437,8 +455,9 @@ proc element {k} {
     # Mn: drains on VDD, sources on Gk, gate on Mk
     set nf [dict get $mn nf]
     set bar [gate_bar $mn 0 [expr {$nf - 1}]]
+    hwire m1 $bar [expr {$column_m($k) - 0.2}] [gate_x $mn 0] 0.5
     stack $column_m($k) $bar
-    vwire m3 $column_m($k) $bar $track_m
+    vwire m3 $column_m($k) $bar $bridge_y
     via2 $column_m($k) $track_m
     strips_via1 $mn [strips 1 $nf] $track_vdd
     strips_via1 $mn [strips 0 $nf] $track_gn
@@ -465,6 +484,15 @@ proc element {k} {
     }
     hwire m2 $track_zn [gate_x $sink_a 1] [gate_x $sink_b 0] 0.4
 
+    # LIFT UP TO MPD
+    set x [expr {[strip_x $sink_b 4] - 0.14}]
+    set y [expr {$track_zn + 0.8}]
+    via1 $x $bar
+    vwire m2 $x $bar $y
+    hwire m2 $y $lift_x $x 0.4
+    vwire m2 $lift_x $y $lift_bar
+    via1 $lift_x $lift_bar
+
     # COLUMNS
     vwire m3 $column_g($k) $track_gn $track_g
     via2 $column_g($k) $track_gn
@@ -472,17 +500,16 @@ proc element {k} {
     vwire m3 $column_z($k) $track_zn $track_z
     via2 $column_z($k) $track_z
     via2 $column_z($k) $track_zn
-    vwire m3 $column_s($k) $track_vss $track_n
+    vwire m3 $column_s($k) $track_vss $plate_y
     via2 $column_s($k) $track_n
+    via2 $column_s($k) $plate_y
     via2 $column_s($k) $track_vss
-    vwire m3 $column_lift($k) $track_lift $lift_y
-    via2 $column_lift($k) $track_lift
     return $track_zn
 }
 
 for {set k 1} {$k <= $elements} {incr k} {
     set track_zn($k) [element $k]
-    lappend columns $column_m($k) $column_g($k) $column_z($k) $column_s($k) $column_lift($k)
+    lappend columns $column_m($k) $column_g($k) $column_z($k) $column_s($k)
     lappend columns_z $column_z($k)
 }
 
@@ -654,19 +681,18 @@ hwire m2 $track_pg [expr {$x - 0.2}] [expr {$capacitor_x1 - 0.4}] 0.4
 
 # LIFT BLOCK
 # One row under the filter: the load mirror ML1 and ML2 with a dummy at each
-# end, the input pair in its own well on TAIL, MT and MLB in a well on VDD, and
-# MS. MI1 and MI2 are interleaved finger by finger in the order of inputs,
-# each finger an island with TAIL on its left strip, so that the two share a
+# end, the input pair in its own well on TAIL, MT in a well on VDD, and MS.
+# MI1 and MI2 are interleaved finger by finger in the order of inputs, each
+# finger an island with TAIL on its left strip, so that the two share a
 # centroid and every finger carries its current the same way. MI1's gates (A)
 # are contacted on top and MI2's (Z1) below. XCC stands to the right of MS,
 # over the filter and the channel, with its top plate on R and its bottom
-# plate on VSS.
+# plate on VSS. MLB has its own row right of MC.
 set lift_y0 [expr {$tap_n - 11.5}]
 set track_low [expr {$lift_y0 + 0.7}]     ;# VSS, and VDD in the VDD well
 set track_tail [expr {$lift_y0 + 1.5}]
 set track_r [expr {$lift_y0 + 2.5}]
 set track_q [expr {$lift_y0 + 3.5}]
-set track_push [expr {$lift_y0 + 9.1}]    ;# MLB to LIFT
 set column_a 2.6
 
 # Load mirror: dummy and ML1, then ML2 and dummy
@@ -735,28 +761,21 @@ vwire m3 $column_z1 $bar_z $track_zc(1)
 via2 $column_z1 $track_zc(1)
 hwire m2 $track_zc(1) [expr {$column_z1 - 0.2}] [expr {$column_z(1) + 0.2}] 0.3
 
-# MT and MLB, gates on PG
+# MT, gate on PG. The PG column stands beside the well, clear of the VDD
+# column on MT's source.
 set push_x0 [expr {$tail_x1 + $well_gap}]
 set mt [place $cells(tail) [expr {$push_x0 + 0.86}] $lift_y0]
-set mlb [place $cells(push) [expr {[dict get $mt x1] + $island_gap}] $lift_y0]
 side_tap $mt left
-set push_x1 [expr {[side_tap $mlb right] + 0.18}]
-rect nwell $push_x0 [expr {$lift_y0 - 0.18}] $push_x1 [expr {$lift_y0 + [dict get $mlb height] + 0.18}]
-set nf [dict get $mlb nf]
+set push_x1 [expr {[dict get $mt x1] + 0.18}]
+rect nwell $push_x0 [expr {$lift_y0 - 0.18}] $push_x1 [expr {$lift_y0 + [dict get $mt height] + 0.18}]
 strips_via1 $mt 0 $track_low
 strips_via1 $mt 1 $track_tail
-strips_via1 $mlb [strips 0 $nf] $track_low
-strips_via1 $mlb [strips 1 $nf] $track_push
-hwire m2 $track_low [strip_x $mt 0] [strip_x $mlb $nf] 0.3
 hwire m2 $track_tail [strip_x [lindex $islands 0] 0] [strip_x $mt 1] 0.3
-set bar_push [gate_bar $mlb 0 [expr {$nf - 1}]]
 set bar_tail [gate_bar $mt 0 0]
-set x [gate_x $mt 0]
-vwire m1 $x [expr {$bar_tail - 0.25}] [expr {$bar_push + 0.25}] 0.5
-hwire m1 $bar_push $x [gate_x $mlb 0] 0.5
-set column_pg [gate_x $mlb [expr {$nf / 2}]]
-stack $column_pg $bar_push
-vwire m3 $column_pg $bar_push $track_pg
+set column_pg [expr {$push_x1 + 0.6}]
+hwire m1 $bar_tail [gate_x $mt 0] [expr {$column_pg + 0.2}] 0.5
+stack $column_pg $bar_tail
+vwire m3 $column_pg $bar_tail $track_pg
 via2 $column_pg $track_pg
 hwire m2 $track_pg [expr {$column_pg - 0.2}] [expr {[strip_x $filter_p [dict get $filter_p nf]] + 0.2}] 0.4
 set column_supply [strip_x $mt 0]
@@ -764,9 +783,12 @@ vwire m3 $column_supply $track_low $track_vdd
 via2 $column_supply $track_low
 via2 $column_supply $track_vdd
 
-# MS with a dummy at each end: drain on LIFT, gate on R. LIFT rises to its
-# rail from MS's drain and meets MLB's drains on the way.
-set ms [place $cells(pull) [expr {$push_x1 + 0.4 + 0.68}] $lift_y0]
+# MS with a dummy at each end: drain on LIFT, gate on R. MS stands right of
+# element 1's deep n-well, so that LIFT rises from its drain to the rail
+# clear of the NMOS row.
+set x [expr {[lindex $lift_span(1) 1] + 2.0}]
+set ms [place $cells(pull) [expr {$x - 0.145 - 2 * [dict get $cells(pull) pitch]}] $lift_y0]
+set column_out [strip_x $ms 2]
 side_tap $ms left
 set pull_x1 [side_tap $ms right]
 strip_to_bar $ms 0
@@ -776,14 +798,10 @@ strips_via1 $ms {0 1 3 4} $track_low
 set x [expr {[gate_x $ms 1] - 0.1}]
 vwire m2 $x $track_r $bar_pull 0.3
 via1 $x $bar_pull
-set column_out [strip_x $ms 2]
 set y [expr {$lift_y0 + 4.4}]
 stack $column_out $y
 vwire m3 $column_out $y $track_lift
-via2 $column_out $track_push
 via2 $column_out $track_lift
-hwire m2 $track_push [strip_x $mlb 1] [expr {$column_out + 0.2}] 0.3
-hwire m2 $track_lift [lindex $lift_span(1) 0] [lindex $lift_span($elements) 1] 0.6
 
 # XCC: R reaches the top plate in m4 from an m3 island that keeps Magic's
 # 1.34 um from the capm. MS's VSS and the VSS rail meet the bottom plate in
@@ -804,6 +822,36 @@ hwire m2 $track_low [strip_x $ms 0] [expr {$x + 0.2}] 0.3
 set x [centre_x $xcc]
 rect m3 [expr {$x - 1.0}] [expr {[dict get $xcc y1] + 0.1}] [expr {$x + 1.0}] [expr {$track_vss + 0.2}]
 via2 $x $track_vss
+
+# BIAS SOURCE
+# MLB right of MC, gate bar on the PG track like the mirror row's, and a dummy
+# finger tied to VDD at each end. Drains (even strips) meet LIFT at the bottom
+# of the row, away from PG, and reach the rail by a column right of element
+# 8's deep n-well, where no other net runs.
+set mlb [place $cells(push) [expr {$capacitor_x1 + 0.18 + $well_gap + 0.18}] \
+    [expr {$r_y1 - [dict get $cells(push) height]}]]
+set nf [dict get $mlb nf]
+set supply [concat 0 [strips 1 [expr {$nf - 1}]] $nf]
+set drains [strips 2 [expr {$nf - 2}]]
+set tap_bottom [row_taps [strips_x $mlb $supply] [dict get $mlb x0] [dict get $mlb x1] [dict get $mlb y0] 0]
+rect nwell [expr {[dict get $mlb x0] - 0.18}] $tap_bottom [expr {[dict get $mlb x1] + 0.18}] \
+    [expr {[dict get $mlb y1] + 0.18}]
+set bar [gate_bar $mlb 1 [expr {$nf - 2}]]
+strip_to_bar $mlb 0
+strip_to_bar $mlb $nf
+set x [gate_x $mlb [expr {$nf / 2}]]
+via1 $x $bar
+hwire m2 $track_pg [expr {$capacitor_x1 - 0.6}] [expr {$x + 0.2}] 0.4
+strips_via1 $mlb $supply $track_rvdd
+hwire m2 $track_rvdd [expr {$capacitor_x1 - 0.6}] [expr {[strip_x $mlb $nf] + 0.1}] 0.6
+set track_push [expr {[dict get $mlb y0] + 0.9}]
+set column_push [expr {[lindex $lift_span($elements) 1] + 3.0}]
+strips_via1 $mlb $drains $track_push
+hwire m2 $track_push [expr {[strip_x $mlb 2] - 0.1}] [expr {$column_push + 0.2}] 0.4
+vwire m3 $column_push $track_push $track_lift
+via2 $column_push $track_push
+via2 $column_push $track_lift
+hwire m2 $track_lift [lindex $lift_span(1) 0] [expr {$column_push + 0.2}] 0.6
 
 # SUPPLY COLUMNS
 foreach y [list $bar_p $tap_n] {

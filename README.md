@@ -32,10 +32,12 @@ SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SE
 
 ![boomr_mepr](doc/boomr_mepr.png)
 
-- The pair row holds the eight elements in chain order. Each junction well holds Mp2 of one element and Mp1 of the next on one diffusion, so the two share the strip on their node, and all seven junction wells are equal. Each Mpd sits in its own well on its Z node between the two halves of its pair, and a dummy finger tied to A or B closes each end of the row. Mpd's gate bar is taken up to a LIFT column above the row, clear of the G track that runs along the gate bars.
+- The pair row holds the eight elements in chain order. Each junction well holds Mp2 of one element and Mp1 of the next on one diffusion, so the two share the strip on their node, and all seven junction wells are equal. Each Mpd sits in its own well on its Z node between the two halves of its pair, and a dummy finger tied to A or B closes each end of the row. Mpd's gates are contacted below the row and its well taps sit above it.
 - Below each Mpd one deep n-well tied to VDD holds three p-wells parted by n-well strips. Mn stands on the element's axis in its own p-well on G. MnB is split into two fingers on the left and three on the right, each group in a p-well on LIFT with a dummy at its outer end. The two-finger group sits 1.5 times as far from the axis as the three-finger group, so MnB's centroid is Mn's. The rest of each element's slice in that row is free.
+- LIFT is kept away from the chain's signal nets, because whatever it picks up from them reaches every element. Its rail runs along the NMOS row between the VDD and VSS rails. In each element it rises on the outer dummy strip of MnB's right group and reaches Mpd's gate bar in metal 2 through the gap above the deep n-well, so no LIFT metal enters the pair row or passes over Mn. Two VSS plates in metal 2 cover Mpd's gates on either side of its Z track. The M and G columns come down beside Mpd, between its well and Mp1's, and M crosses Mpd in metal 3 above the G track.
 - The distribution mirror is one mirror-symmetric row of the halves of MR and MO1..MO8 with a dummy at each end. The bias filter and its capacitor MC sit beside it.
-- The lift block is one row under the filter. ML1 and ML2 stand side by side with a dummy at each outer end. MI1 and MI2 share an n-well on TAIL and are interleaved finger by finger (dummy, 1 2 1 1 1 2 1, dummy), each finger an island turned the same way, so the two share a centroid. MT and MLB share an n-well on VDD, and MS has a dummy at each end. A comes down from the left end of the pair row and Z1 from its channel track. XCC lies right of MS over the filter and the channel, and nothing under it uses metal 3 or via2.
+- MLB, 64 fingers with a dummy tied to VDD at each end, is a row of its own right of MC, with its gate bar under the PG track like the mirror row's. Its drains meet LIFT below the gates and reach the rail through a column right of element 8's deep n-well.
+- The lift block is one row under the filter. ML1 and ML2 stand side by side with a dummy at each outer end. MI1 and MI2 share an n-well on TAIL and are interleaved finger by finger (dummy, 1 2 1 1 1 2 1, dummy), each finger an island turned the same way, so the two share a centroid. MT has its own n-well on VDD, and MS has a dummy at each end and stands right of element 1's deep n-well, so that LIFT rises from its drain to the rail clear of the NMOS row. A comes down from the left end of the pair row and Z1 from its channel track. XCC lies right of MS over the filter and the channel, and nothing under it uses metal 3 or via2.
 - Every size is a variable at the top of the script, and one procedure draws element k. A device is added to the element by giving its size a variable, making its cell with `device`, and placing and wiring it inside `element` in the free part of the slice.
 
 | p-well (each element) | area |
