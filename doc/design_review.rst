@@ -254,7 +254,7 @@ The element keeps its topology. Three things changed after the first cut:
 - MnB's source and body and Mpd's gate sit on a shared net LIFT, with MnB in its own p-well. The pseudo mirror is referenced to LIFT, so V_GS(MnB) = V_SG(Mpd) whatever LIFT is. A slow loop in boomr_mepr (MT, MI1, MI2, ML1, ML2, MS, MLB and a 2 pF MIM capacitor) raises LIFT until element 1's Z sits n U_T ln 2.5 below A. Mpd then has about 0.36 V of V_SD on both ranges wherever Mpd's own V_SG is smaller than that (tt and fast_hot), and LIFT rests on VSS where it is larger (slow_cold). LIFT can only sink, and it carries twice the PTAT current from MLB so that it stays low-impedance where the followers carry nanoamps.
 - The bias line filter capacitor is held to VDD (F2).
 
-The split below is printed by the dc bench on the extracted chain. The chain law is R_T I_D / U_T, and the other three factors are R_REF, U_T / V_R and 1/M.
+The split below is printed by the dc bench on the extracted chain (``signoff sim signoff/boomr.toml dc --samples 0`` at each corner). The chain law is R_T I_D / U_T, and the other three factors are R_REF, U_T / V_R and 1/M. Against tt the chain law moves +15.5 % and -7.0 % on 1 Mohm and +4.7 % and -6.1 % on 10 Mohm (slow_cold and fast_hot), inside the plan's +/-10 % except on 1 Mohm at slow_cold, where element 1's MnB has 21 mV (the bias window of R1). The first cut's chain law moved +22.5 % / -16.8 % and +16.7 % / -25.5 %.
 
 .. list-table:: dc bench, extracted chain
    :header-rows: 1
@@ -263,7 +263,58 @@ The split below is printed by the dc bench on the extracted chain. The chain law
      - tt
      - slow_cold
      - fast_hot
-XX_SPLIT_TABLE
+   * - tz1_mohm / tz10_mohm
+     - 0.936 / 9.69
+     - 1.215 / 11.35
+     - 0.763 / 7.99
+   * - ratio
+     - 10.35
+     - 9.34
+     - 10.47
+   * - R_REF, 1 / 10 Mohm (kohm)
+     - 32.18 / 308.3
+     - 35.88 / 343.8
+     - 28.31 / 271.1
+   * - V_R / U_T, 1 / 10 Mohm
+     - 2.513 / 2.372
+     - 2.517 / 2.377
+     - 2.509 / 2.363
+   * - M, 1 / 10 Mohm
+     - 0.1744 / 0.1762
+     - 0.1722 / 0.1742
+     - 0.1761 / 0.1780
+   * - chain law, 1 / 10 Mohm
+     - 12.76 / 13.15
+     - 14.74 / 13.77
+     - 11.87 / 12.35
+   * - LIFT, 1 / 10 Mohm (V)
+     - 0.051 / 0.161
+     - 0.007 / 0.023
+     - 0.209 / 0.329
+   * - Z1, 1 / 10 Mohm (V)
+     - 0.364 / 0.369
+     - 0.453 / 0.372
+     - 0.361 / 0.366
+   * - G1, 1 / 10 Mohm (V)
+     - 0.139 / 0.242
+     - 0.028 / 0.099
+     - 0.302 / 0.417
+   * - V_DS of MnB in element 1, 1 / 10 Mohm (V)
+     - 0.088 / 0.081
+     - 0.021 / 0.076
+     - 0.094 / 0.088
+   * - V_DS of Mn in element 1, 1 / 10 Mohm (V)
+     - 1.66 / 1.56
+     - 1.59 / 1.52
+     - 1.68 / 1.56
+   * - least follower current, 1 / 10 Mohm (nA)
+     - 358.1 / 19.10
+     - 1854.0 / 196.49
+     - 45.7 / 2.58
+   * - largest bias inversion coefficient, 1 Mohm
+     - 0.049
+     - 0.044
+     - 0.055
 
 Attempts on the rows still missed
 ---------------------------------
@@ -278,7 +329,66 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - attempt
      - what was tried
      - figure reached
-XX_ATTEMPTS
+   * - thd10
+     - 1
+     - First cut: N_f = 5, Mn's drain on VDD, no lift (thd bench, schematic with estimated loads). The earlier attempts on pair length, Mn and MnB length and self-cascodes are in R7.
+     - 2.85 % at tt, 4.08 % at slow_cold, 2.04 % at fast_hot
+   * - thd10
+     - 2
+     - Reworked element with the lift and N_f = 2, kept (thd bench, extracted chain)
+     - 3.18 % at tt, 3.67 % at slow_cold, 3.20 % at fast_hot
+   * - thd10
+     - 3
+     - Diagnosis run: Mn's drain held by a replica of Mn whose gate sits on M shifted up by an lvt PMOS follower, so Mn's V_DS no longer follows the supply or its own node, on the lift element (schematic without the estimated loads). Not kept: it adds four devices and an isolated p-well to every element, moves tz1 to 0.74 Mohm at tt, and leaves THD four times the row. Doubling the follower current (Mn and MnB twice as wide) changed THD by less than 0.01 % in another diagnosis run.
+     - 1.95 % at tt, 2.03 % at slow_cold, 2.00 % at fast_hot
+   * - range_ratio
+     - 1
+     - First cut: no lift, Mpd at 2.7 U_T on 10 Mohm at fast_hot (dc bench, schematic with estimated loads)
+     - 10.11 at tt, 9.63 at slow_cold, 9.05 at fast_hot
+   * - range_ratio
+     - 2
+     - Lift holding element 1's Z on A (no offset), N_f = 2 (dc bench, schematic, a working copy not committed). Not kept: MnB's V_DS fell to 1.98 U_T at tt and 1.88 U_T at fast_hot, below the row window_mnb that the first cut met there.
+     - 10.15 at tt, 9.46 at slow_cold, 10.27 at fast_hot
+   * - range_ratio
+     - 3
+     - Lift target n U_T ln 2.5 below A, N_f = 2, PTAT trim at 5.2 um, kept (dc bench, extracted chain). N_f = 3 and 4 with the same lift gave 9.34 and 9.64 at slow_cold but 10.56 and 11.23 at fast_hot (schematic, working copies). The ratio's spread over the corners is 12 % against the row's 10 %, so no trim meets both ends.
+     - 10.35 at tt, 9.35 at slow_cold, 10.47 at fast_hot
+   * - peak1
+     - 1
+     - First cut, extracted chain (ac bench)
+     - 1.27 dB at slow_cold, 50 nA
+   * - peak1
+     - 2
+     - Reworked element, kept (ac bench, extracted chain)
+     - 3.06 dB at slow_cold, 50 nA; 0.78 to 0.85 dB at fast_hot
+   * - peak1
+     - 3
+     - C1 from 0.10 to 0.25 pF and 0.40 pF (diagnosis run on the schematic's devices with the extraction's wiring capacitors). The starved elements at slow_cold on 1 Mohm peak at the low input while the high input sets bw1, so C1 cannot serve both.
+     - 1.69 dB with bw1 148.5 kHz; 0.87 dB with bw1 125 kHz (slow_cold)
+   * - window_mnb
+     - 1
+     - First cut (dc bench, schematic)
+     - 1.19 U_T at slow_cold on 1 Mohm
+   * - window_mnb
+     - 2
+     - Reworked element, kept (dc bench, extracted chain). At slow_cold on 1 Mohm the lift rests on VSS and element 1's G is 28 mV, the bias window of R1.
+     - 3.40 U_T at tt, 0.89 U_T at slow_cold, 3.19 U_T at fast_hot
+   * - window_mnb
+     - 3
+     - N_f = 4 with the lift (dc bench, schematic, a working copy not committed)
+     - 0.95 U_T at slow_cold on 1 Mohm
+   * - psr
+     - 1
+     - Filter capacitor on VDD (psr bench, schematic)
+     - -4.9 dB at tt, -3.4 dB at slow_cold, -6.5 dB at fast_hot
+   * - psr
+     - 2
+     - The op-amp's input pair in an n-well on TAIL (schematic, a working copy not committed). Not kept: the pair is left 0.14 V of V_SD at fast_hot, A0 falls to 67 dB and the noise rises to 49 nV/rtHz.
+     - about 30 dB less from the op-amp's path; the chain's paths then limit the row to 5 to 10 dB
+   * - psr
+     - 3
+     - Reworked element with the lift, kept (psr bench, extracted chain)
+     - -6.5 dB at tt, -3.7 dB at slow_cold, -7.8 dB at fast_hot
 
 Findings during the rework
 --------------------------
@@ -325,7 +435,7 @@ Findings during the rework
    * - L3
      - The reworked chain peaked on its extraction at fast_hot (peak10 7.4 dB and peak1 2.7 dB at the high input) while its schematic showed none. A copy of the schematic's devices with the extraction's wiring capacitors (a diagnosis run) reproduced it (6.3 and 2.6 dB) and showed that LIFT picks up signal from the chain's G, M and N wiring: without LIFT's wiring capacitors the peaking halved, and with LIFT tied to VSS it vanished.
      - broke peak10 and peak1 at fast_hot
-     - MLB feeds LIFT with twice the PTAT current (was half), so that MS's transconductance holds LIFT where the followers carry nanoamps. In the diagnosis copy this gave peak10 0 dB and peak1 0.83 to 0.89 dB at fast_hot. LIFT's rail is kept away from the signal wiring in the layout. N_f = 4 or 5 also removed the peaking but widened the ratio's spread (attempts above).
+     - MLB feeds LIFT with twice the PTAT current (was half), so that MS's transconductance holds LIFT where the followers carry nanoamps. In the layout LIFT stays out of the pair row and off Mn, Mpd's gates lie under VSS plates, and M and G come down beside Mpd, which took LIFT's wiring to the G nets from 57.2 to 44.7 fF and to the M nets from 11.4 to 3.5 fF. The rest of the G coupling, about 5.5 fF an element, lies between MnB's own drain and source strips. On the extracted chain the ac bench then gives peak10 0 dB and peak1 0.78 to 0.85 dB at fast_hot. N_f = 4 or 5 also removed the peaking in the diagnosis copy but widened the ratio's spread (attempts above).
      - ac bench at fast_hot, extracted chain
    * - T1
      - signoff labels every figure "schematic" in spec/values.csv and in its row lines also where boomr_mepr was simulated as its Magic extraction (its cells.spice says "extracted by Magic").
