@@ -141,3 +141,37 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: with the op-amp's Miller branch tied to D1 instead of D2 (a trial fault), the loop bench read 264 to 285 deg of phase margin at all three corners and the row passed, while the function bench's err_pct was 321 %.
 - Cause: the loop's phase led its low-frequency value at unity gain, and the margin was taken as 180 deg plus that phase.
 - Fix: the margin reader refuses a loop whose phase leads at unity gain (test phase-margin-leading).
+
+## Replica currents on the extraction
+- Seen: dc bench on the extraction of the chain as drawn before the lift. Replicas that carry one current in the chain disagree: Mpd against its mirror output by +0.85 % and +1.09 % at slow_cold and -0.71 to -0.78 % at fast_hot, Mn against MnB by up to 0.7 %, within 0.08 % at tt. On the schematic they agree within 1e-4.
+- Cause: not established. The replicas copy the schematic's whole-device lines, while Magic extracts one device per finger.
+- Fix: none. Replica currents on the extraction are read as good to about 1 % at slow_cold and fast_hot.
+
+## LIFT rail too short
+- Seen: LVS left element 1's and element 8's outer MnB wells as separate nets.
+- Cause: the rail had been drawn from the lift block's column to element 8's LIFT column, short of both outer wells.
+- Fix: the rail spans from element 1's left LIFT well to element 8's right one.
+
+## Metal 3 island under minimum area
+- Seen: the metal 3 island under R's via3 was 0.38 by 0.33 um and failed m3.6 in KLayout and met3.6 in Magic.
+- Fix: a 0.5 by 0.6 um pad.
+
+## Reused coordinate variable in the layout script
+- Seen: 51 kinds of DRC error and an LVS short of A to VSS after the lift block was added.
+- Cause: a coordinate variable was reused in the lift block, which put the TAIL well over the load mirror.
+- Fix: the load mirror's edge is kept in its own variable.
+
+## Wide metal 2 beside the Z track
+- Seen: 16 DRC errors in each deck at the Mpd devices (m2.3ab in KLayout, met2.3b in Magic).
+- Cause: the VSS plates over Mpd are wider than 3 um, so metal 2 beside them must keep 0.28 um, and they were drawn 0.2 um from the Z track.
+- Fix: the plates keep 0.3 um from the Z track.
+
+## Metal near Mpd's gates couples to LIFT
+- Seen: once Mpd's gates were contacted below the row and the M track was replaced by a metal 3 bridge above the G track, LIFT's extracted capacitance to the M nets rose from 7.05 to 7.87 fF.
+- Cause: Magic takes fringe capacitance from a wire's edge to lower layers several um away. Mpd's gates form an 8 by 10 um poly area on LIFT.
+- Fix: VSS plates in metal 2 over Mpd's gates on either side of the Z track. The M nets then carry 3.5 fF to LIFT in all.
+
+## Peaking at fast_hot on the extracted chain
+- Seen: with the lift and MLB at half the PTAT current, the ac bench on the extracted chain gave peak10 up to 7.4 dB and peak1 up to 2.7 dB at fast_hot, where the schematic showed none.
+- Cause: LIFT picks up signal through wiring from the chain's G, M and N nets, and on 10 Mohm at fast_hot its impedance is set by MS alone. A copy of the schematic's devices with the extraction's wiring capacitors reproduced the peaking and lost it with LIFT tied to VSS.
+- Fix: MLB at twice the PTAT current and LIFT's rail kept off the signal wiring. The ac bench on the extracted chain gives peak10 0 dB and peak1 0.78 to 0.85 dB at fast_hot.
