@@ -84,7 +84,9 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 <!-- end of results -->
 
-Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the drawn chain, the model, the control block and its flow, the top level, the datasheet and the planted faults. The plan review and what simulation made of it are in `doc/design_review.rst`, and the failures met on the way in `doc/failures.md`.
+The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
+
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the model, the control block and its flow, the top level, the datasheet, and the planted faults of the model and the logic. Two planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain) and an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
 
 ## Use
 
