@@ -162,10 +162,4 @@ proc replica::check {deck netlist} {
     return $count
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "dc.tcl"} {
-    if {[catch {replica::check [file join $env(SIGNOFF_DIR) run.sp] build/netlist/boomr_mepr.spice} count]} {
-        puts stderr $count
-        exit 1
-    }
-    measure::print replicas_checked $count
-}
+measure::main dc.tcl {list replicas_checked [replica::check [file join $folder run.sp] build/netlist/boomr_mepr.spice]}

@@ -23,16 +23,4 @@ proc element_figures {path} {
         element_thd_pct [measure::static_thd [list 0.0 $r0 $quadratic $cubic] 25e-9 20e-9]]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "element.tcl"} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "element: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {element_figures [file join $env(SIGNOFF_DIR) element.dat]} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    dict for {name value} $figures {
-        measure::print $name $value
-    }
-}
+measure::main element.tcl {element_figures [file join $folder element.dat]}

@@ -17,12 +17,4 @@ proc loopbias_figures {folder} {
     return $figures
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "loopbias.tcl"} {
-    if {[catch {loopbias_figures $env(SIGNOFF_DIR)} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    foreach {name value} $figures {
-        measure::print $name $value
-    }
-}
+measure::main loopbias.tcl {loopbias_figures $folder}

@@ -376,3 +376,25 @@ proc measure::fourier_harmonic {path node harmonic} {
     }
     error "measure: no harmonic $harmonic of $node in $path"
 }
+
+# ENTRY
+# A post script's last line: run its figures on the folder that signoff gives,
+# print the name and value pairs that come back, and exit 1 on any error, so
+# that a check which cannot run fails.
+proc measure::main {script body} {
+    if {![info exists ::argv0] || [file tail $::argv0] ne $script} {
+        return
+    }
+    if {[catch {
+        if {![info exists ::env(SIGNOFF_DIR)]} {
+            error "[file rootname $script]: SIGNOFF_DIR is not set"
+        }
+        apply [list folder $body] $::env(SIGNOFF_DIR)
+    } figures]} {
+        puts stderr $figures
+        exit 1
+    }
+    foreach {name value} $figures {
+        measure::print $name $value
+    }
+}

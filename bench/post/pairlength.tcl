@@ -12,16 +12,4 @@ proc pairlength_figures {folder} {
     return $figures
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "pairlength.tcl"} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "pairlength: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {pairlength_figures $env(SIGNOFF_DIR)} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    foreach {name value} $figures {
-        measure::print $name $value
-    }
-}
+measure::main pairlength.tcl {pairlength_figures $folder}

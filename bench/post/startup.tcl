@@ -23,12 +23,4 @@ proc startup_figures {folder} {
     return $figures
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "startup.tcl"} {
-    if {[catch {startup_figures $env(SIGNOFF_DIR)} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    foreach {name value} $figures {
-        measure::print $name $value
-    }
-}
+measure::main startup.tcl {startup_figures $folder}

@@ -8,16 +8,4 @@ proc thdideal_figures {log} {
         lag8_ideal_mv [expr {1e3 * [measure::fourier_harmonic $log lagi 1]}]
 }
 
-if {[info exists argv0] && [file tail $argv0] eq "thdideal.tcl"} {
-    if {![info exists env(SIGNOFF_DIR)]} {
-        puts stderr "thdideal: SIGNOFF_DIR is not set"
-        exit 1
-    }
-    if {[catch {thdideal_figures [file join $env(SIGNOFF_DIR) run.log]} figures]} {
-        puts stderr $figures
-        exit 1
-    }
-    foreach {name value} $figures {
-        measure::print $name $value
-    }
-}
+measure::main thdideal.tcl {thdideal_figures [file join $folder run.log]}
