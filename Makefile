@@ -6,6 +6,7 @@ LAYOUT := build/layout/boomr_mepr.gds
 CONFIG := signoff/boomr.toml
 CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
+JOBS ?= 2
 
 .PHONY: all netlists layout png test check signoff sim crossings mismatch clean
 
@@ -44,16 +45,16 @@ signoff: netlists layout
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# Corner runs outside CI, at most two ngspice processes at a time. Each run's
-# console and exit status are kept beside its folder, and the document is
-# written from them, misses and failed runs included.
+# Corner runs outside CI, JOBS ngspice processes at a time (two unless set).
+# Each run's console and exit status are kept beside its folder, and the
+# document is written from them, misses and failed runs included.
 crossings: netlists layout
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@for corner in $$(tclsh doc/crossings.tcl corners); do \
 		echo "crossings: $$corner"; \
 		signoff sim bench/crossings.toml $$(tclsh doc/crossings.tcl benches) --corner $$corner \
-			--samples 0 -j 2 --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+			--samples 0 -j $(JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
 		echo $$? > build/crossings/$$corner.status; \
 	done
 	tclsh doc/crossings.tcl crossings
@@ -63,7 +64,7 @@ mismatch: netlists layout
 	@mkdir -p build/mismatch
 	@for corner in $$(tclsh doc/crossings.tcl mismatch-corners); do \
 		echo "mismatch: $$corner"; \
-		signoff sim $(CONFIG) dc offset --corner $$corner --samples 30 -j 2 \
+		signoff sim $(CONFIG) dc offset --corner $$corner --samples 30 -j $(JOBS) \
 			--out build/mismatch/$$corner > build/mismatch/$$corner.log 2>&1; \
 		echo $$? > build/mismatch/$$corner.status; \
 	done
