@@ -92,6 +92,19 @@ proc table_rows {folder} {
     return $rows
 }
 
+# signoff's netlist column reads "schematic" also for a drawn cell that it
+# simulated as its extraction, so the netlist is named from the configuration.
+proc configured_netlist {} {
+    global root
+    set config [read_file [file join $root signoff boomr.toml]]
+    set drawn {}
+    foreach {whole cell} [regexp -all -inline {name = "([^"]+)"\s*\nlayout = } $config] {
+        lappend drawn $cell
+    }
+    if {[llength $drawn] == 0} {return schematic}
+    return "[join $drawn {, }] extracted, the rest schematic"
+}
+
 proc csv_values {folder} {
     set values [dict create]
     set lines [split [string trim [read_file [file join $folder spec values.csv]]] \n]
@@ -103,13 +116,14 @@ proc csv_values {folder} {
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "crossings: $folder/spec/values.csv gives $name the value '$value'"
         }
-        dict lappend values $name [list $value $unit $netlist $where]
+        dict lappend values $name [list $value $unit [configured_netlist] $where]
     }
     return $values
 }
 
-# Figures that signoff printed for each bench, from the line "BENCH CORNER: a=1, b=2..3".
-# A bench whose line holds anything else, or no line at all, failed.
+# Figures that signoff printed for each bench, from the line "BENCH CORNER: a=1, b=2..3",
+# which it ends with "and N more" when the line grows long. A bench whose line
+# holds anything else, or no line at all, failed.
 proc console_figures {log benches} {
     set result [dict create]
     foreach bench $benches {
@@ -123,6 +137,9 @@ proc console_figures {log benches} {
         foreach item [split $text ,] {
             set item [string trim $item]
             if {[regexp {^(\w+)=(\S+)$} $item -> name value]} {
+                lappend figures $name $value
+            } elseif {[regexp {^(\w+)=(\S+) and [0-9]+ more$} $item -> name value]} {
+                # signoff shortens a long line; the rows' figures come from values.csv
                 lappend figures $name $value
             } else {
                 set broken $text
@@ -141,7 +158,13 @@ proc console_figures {log benches} {
 proc netlist_kind {folder} {
     set kinds {}
     foreach path [glob -nocomplain -directory [file join $folder netlists] *.spice] {
-        set kind [lindex [split [file tail $path] .] end-1]
+        # CELL.KIND.spice for a kit or schematic netlist, CELL.spice for an extraction
+        set parts [split [file tail $path] .]
+        if {[llength $parts] == 2} {
+            set kind "[lindex $parts 0] extracted"
+        } else {
+            set kind [lindex $parts end-1]
+        }
         if {$kind ni $kinds} {
             lappend kinds $kind
         }
@@ -240,7 +263,7 @@ proc crossings_document {benches} {
                     lappend failures "$name at $corner_name: $status"
                 } elseif {[string match "missed*" $status]} {
                     set cell "**[shown $worst] missed**"
-                    lappend misses "$name at $corner_name: [string trim "[shown $worst] $row_unit"] against $row_limit ([dict get $row bench] bench, [dict get $run netlist] netlist)"
+                    lappend misses "$name at $corner_name: [string trim "[shown $worst] $row_unit"] against $row_limit ([dict get $row bench] bench; netlists: [dict get $run netlist])"
                 } elseif {[string match "met*" $status]} {
                     set cell [shown $worst]
                 } else {

@@ -21,6 +21,16 @@ test console-silent {a bench with no line failed} -body {
     dict get $result mepr failed
 } -result {no output from signoff}
 
+test console-shortened {a line that signoff shortened keeps the figures it shows} -body {
+    set result [console_figures [file join $cases crossings_console_long.log] {dc thd}]
+    dict get $result dc figures
+} -result {tz1_mohm 1.2294 tz10_mohm 10.778 lift10_v 0.020196}
+
+test console-shortened-garbled {a shortened line with more after it failed} -body {
+    set result [console_figures [file join $cases crossings_console_long.log] {dc thd}]
+    dict exists $result thd failed
+} -result 1
+
 test console-missing {a missing console log fails} -body {
     console_figures [file join $cases no_such.log] {ac}
 } -returnCodes error -match glob -result {*cannot read*}

@@ -19,18 +19,19 @@ Each cell gives the worst value of the row at that corner. A value in bold with 
 
 | row | limit | unit | bench | netlist | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tz10 | at least 7, at most 13 | Mohm | dc | schematic | **13.16 missed** | 7.583 | 9.355 | 9.829 | 11.06 | 8.553 |
-| tz1 | at least 0.7, at most 1.3 | Mohm | dc | schematic | **1.439 missed** | 0.7758 | 0.9739 | 0.9385 | 1.105 | 0.8387 |
-| range_ratio | at least 9.5, at most 10.5 |  | dc | schematic | **9.149 missed** | 9.775 | 9.606 | 10.47 | 10.01 | 10.2 |
-| bw1 | at least 150 | kHz | ac | schematic | 201.8 | 399.1 | 291.5 | 328.7 | 308.6 | 298.3 |
-| bw10 | at least 15 | kHz | ac | schematic | 20.31 | 42.91 | 29.97 | 19.27 | 25.24 | 26.46 |
-| peak1 | at most 1 | dB | ac | schematic | **3.222 missed** | 0.5782 | 9.499e-11 | 0 | 0.1209 | 0 |
-| peak10 | at most 1 | dB | ac | schematic | 0 | 0 | 0 | 0 | 0 | 0 |
-| thd10 | at most 0.5 | % | thd | schematic | **4.044 missed** | **6.417 missed** | **2.741 missed** | **2.807 missed** | **3.09 missed** | **2.592 missed** |
-| window_mnb (own) | at least 3 |  | dc | schematic | **1.452 missed** | 10.58 | 4.769 | 7.075 | 5.661 | 5.077 |
-| window_mpd (own) | at least 3 |  | dc | schematic | 14.6 | 3.714 | 8.023 | 8.787 | 8.965 | 9.444 |
-| follower (own) | at least 1.5 | nA | dc | schematic | 1974 | **0.1442 missed** | 49.75 | 4.972 | 17.09 | 24.02 |
-| ota_startup (own) | at least 1 |  | ota | schematic | 1 | 1 | 1 | 1 | 1 | 1 |
+| tz10 | at least 7, at most 13 | Mohm | dc | boomr_mepr extracted, the rest schematic | 10.78 | 9.799 | 8.824 | 10.4 | 10.86 | 8.408 |
+| tz1 | at least 0.7, at most 1.3 | Mohm | dc | boomr_mepr extracted, the rest schematic | 1.229 | 0.8799 | 0.8763 | 0.9793 | 1.06 | 0.8024 |
+| range_ratio | at least 9.5, at most 10.5 |  | dc | boomr_mepr extracted, the rest schematic | **8.767 missed** | **11.14 missed** | 10.07 | **10.62 missed** | 10.24 | 10.48 |
+| bw1 | at least 150 | kHz | ac | boomr_mepr extracted, the rest schematic | 175.7 | **20.26 missed** | 320.3 | 199.3 | 276.8 | 277.6 |
+| bw10 | at least 15 | kHz | ac | boomr_mepr extracted, the rest schematic | 23.76 | **0.4412 missed** | 28.02 | **9.912 missed** | 18.16 | 21.86 |
+| peak1 | at most 1 | dB | ac | boomr_mepr extracted, the rest schematic | **5.584 missed** | 0.6234 | 0.003446 | 0 | 0.001306 | 0 |
+| peak10 | at most 1 | dB | ac | boomr_mepr extracted, the rest schematic | 0.0117 | 0 | 0 | 0 | 0 | 0 |
+| thd10 | at most 0.5 | % | thd | boomr_mepr extracted, the rest schematic | **3.57 missed** | **11.73 missed** | **2.992 missed** | **3.521 missed** | **3.432 missed** | **2.923 missed** |
+| window_mnb (own) | at least 3 |  | dc | boomr_mepr extracted, the rest schematic | **0.4853 missed** | 3.302 | 3.109 | 3.618 | 3.382 | 3.39 |
+| window_mpd (own) | at least 3 |  | dc | boomr_mepr extracted, the rest schematic | 14.45 | 14.28 | 12.39 | 15.77 | 14.29 | 14.27 |
+| follower (own) | at least 1.5 | nA | dc | boomr_mepr extracted, the rest schematic | 2569 | **0.09933 missed** | 51.46 | 4.181 | 16.39 | 23.11 |
+| ic_bias (own) | at most 0.1 |  | dc | boomr_mepr extracted, the rest schematic | **0.2313 missed** | 0.04741 | 0.04926 | 0.04877 | 0.0425 | 0.05721 |
+| ota_startup (own) | at least 1 |  | ota | boomr_mepr extracted, the rest schematic | 1 | 1 | 1 | 1 | 1 | 1 |
 
 ## Figures
 
@@ -38,57 +39,64 @@ These are all the figures that each bench printed, with the rows' figures among 
 
 ### dc
 
-Netlist: schematic.
+Netlist: boomr_mepr extracted, schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
-| tz1_mohm | 1.4387 | 0.77581 | 0.97388 | 0.93846 | 1.1049 | 0.83875 |
-| tz10_mohm | 13.162 | 7.5835 | 9.3555 | 9.8288 | 11.065 | 8.5532 |
-| ratio | 9.149 | 9.7749 | 9.6063 | 10.473 | 10.014 | 10.197 |
-| vds_nb_min1_v | 0.037569 | 0.27371 | 0.14101 | 0.16653 | 0.14642 | 0.13133 |
-| vsd_pd_min1_v | 0.48225 | 0.20166 | 0.35069 | 0.31042 | 0.33707 | 0.35227 |
-| vds_nb_min1_ut | 1.4525 | 10.582 | 4.7686 | 7.0747 | 5.6612 | 5.0774 |
-| vsd_pd_min1_ut | 18.645 | 7.7968 | 11.86 | 13.188 | 13.032 | 13.62 |
-| ifol_min1_na | 15291 | 2.7885 | 699.37 | 111.46 | 292.24 | 432.89 |
-| ic_ptat1 | 0.14914 | 0.14921 | 0.14404 | 0.15609 | 0.14297 | 0.15698 |
-| ic_pair1 | 0.027932 | 0.094803 | 0.052582 | 0.093438 | 0.069795 | 0.074482 |
-| ic_pd1 | 0.60284 | 0.70103 | 0.44128 | 0.8667 | 0.6222 | 0.68739 |
-| ic_n1 | 0.13023 | -0.032058 | -0.0032777 | -0.0173 | -0.011593 | -0.0066761 |
-| ic_nb1 | 0.6842 | -0.02816 | 0.047605 | 0.01228 | 0.029575 | 0.042766 |
-| vds_nb_min10_v | 0.11306 | 0.3766 | 0.24727 | 0.26603 | 0.24625 | 0.23318 |
-| vsd_pd_min10_v | 0.37757 | 0.096056 | 0.23723 | 0.20683 | 0.23189 | 0.24427 |
-| vds_nb_min10_ut | 4.3712 | 14.56 | 8.3621 | 11.302 | 9.5206 | 9.0154 |
-| vsd_pd_min10_ut | 14.598 | 3.7137 | 8.0227 | 8.7869 | 8.9654 | 9.4441 |
-| ifol_min10_na | 1974.5 | 0.14425 | 49.746 | 4.9724 | 17.09 | 24.023 |
-| ic_ptat10 | 0.06908 | 0.068845 | 0.069027 | 0.069938 | 0.066069 | 0.072733 |
-| ic_pair10 | 0.019937 | 0.042847 | 0.022913 | 0.042603 | 0.029461 | 0.03356 |
-| ic_pd10 | 0.20683 | 0.2931 | 0.16173 | 0.34392 | 0.22461 | 0.25966 |
-| ic_n10 | 0.025314 | -0.033781 | -0.027405 | -0.028958 | -0.028758 | -0.027741 |
-| ic_nb10 | 0.11405 | -0.032994 | -0.012622 | -0.023035 | -0.018849 | -0.015922 |
+| tz1_mohm | 1.2294 | 0.8799 | 0.87627 | 0.97929 | 1.0604 | 0.80239 |
+| tz10_mohm | 10.778 | 9.7988 | 8.8239 | 10.402 | 10.855 | 8.4078 |
+| ratio | 8.7666 | 11.136 | 10.07 | 10.622 | 10.237 | 10.479 |
+| vds_nb_min1_v | 0.012552 | 0.085416 | 0.091931 | 0.085171 | 0.087485 | 0.087684 |
+| vsd_pd_min1_v | 0.50308 | 0.36354 | 0.36264 | 0.36456 | 0.36457 | 0.36368 |
+| vds_nb_min1_ut | 0.48531 | 3.3024 | 3.1089 | 3.6184 | 3.3824 | 3.3901 |
+| vsd_pd_min1_ut | 19.45 | 14.055 | 12.264 | 15.488 | 14.095 | 14.06 |
+| ifol_min1_na | 9425.8 | 2.0999 | 796.31 | 97.709 | 298.84 | 448.5 |
+| rref1_kohm | 32.176 | 32.177 | 32.692 | 32.014 | 36.622 | 27.438 |
+| vr_over_ut1 | 2.5133 | 2.5123 | 2.498 | 2.5264 | 2.502 | 2.5265 |
+| dist1 | 0.1728 | 0.17528 | 0.17346 | 0.17569 | 0.17452 | 0.17432 |
+| dist_spread1 | 8.2722e-11 | 4.8322e-11 | 4.889e-11 | 5.4708e-11 | 5.8182e-11 | 4.697e-11 |
+| chain_law1 | 16.892 | 11.841 | 11.67 | 13.523 | 12.649 | 12.885 |
+| lift1_v | 0.049857 | 0.19886 | 0.043424 | 0.08588 | 0.058079 | 0.042302 |
+| vg1_1_v | 0.06241 | 0.28427 | 0.13536 | 0.17105 | 0.14556 | 0.12999 |
+| vz1_1_v | 0.50308 | 0.36354 | 0.36264 | 0.36456 | 0.36457 | 0.36368 |
+| vds_n1_1_v | 1.7376 | 1.5157 | 1.4846 | 1.809 | 1.6544 | 1.67 |
+| vds_nb1_1_v | 0.012552 | 0.085416 | 0.091931 | 0.085171 | 0.087485 | 0.087684 |
+| vsd_pd1_1_v | 0.50308 | 0.36354 | 0.36264 | 0.36456 | 0.36457 | 0.36368 |
+| vds_nb_min10_v | 0.082066 | 0.084471 | 0.08601 | 0.078217 | 0.081204 | 0.080632 |
+| vsd_pd_min10_v | 0.37383 | 0.3693 | 0.36634 | 0.37117 | 0.36968 | 0.3692 |
+| vds_nb_min10_ut | 3.1729 | 3.2658 | 2.9086 | 3.323 | 3.1395 | 3.1174 |
+| vsd_pd_min10_ut | 14.453 | 14.278 | 12.389 | 15.769 | 14.293 | 14.274 |
+| ifol_min10_na | 2568.9 | 0.099334 | 51.46 | 4.1811 | 16.385 | 23.114 |
+| rref10_kohm | 308.25 | 308.26 | 313.15 | 306.73 | 350.9 | 262.79 |
+| vr_over_ut10 | 2.3719 | 2.3713 | 2.357 | 2.3823 | 2.3662 | 2.3786 |
+| dist10 | 0.17508 | 0.17721 | 0.17526 | 0.17741 | 0.17625 | 0.17603 |
+| dist_spread10 | 3.5182e-10 | 3.4057e-10 | 3.1213e-10 | 6.3547e-10 | 5.8361e-10 | 5.212e-10 |
+| chain_law10 | 14.861 | 13.085 | 11.724 | 14.269 | 12.917 | 13.413 |
+| lift10_v | 0.020196 | 0.31134 | 0.15985 | 0.19399 | 0.16671 | 0.15403 |
 
 ### ac
 
-Netlist: schematic.
+Netlist: boomr_mepr extracted, schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
-| bw1_khz | 201.8 to 213.75 | 399.05 to 467.04 | 291.46 to 319.54 | 328.69 to 351.36 | 308.55 to 331.29 | 298.31 to 315.36 |
-| peak1_db | 0 to 3.2222 | 0.32716 to 0.5782 | 0 to 9.4988e-11 | 0 | 0 to 0.12086 | 0 |
-| bw10_khz | 20.314 to 23.432 | 42.909 to 55.349 | 29.973 to 31.423 | 19.273 to 33.963 | 25.238 to 31.148 | 26.457 to 28.348 |
-| peak10_db | 0 | 0 | 0 | 0 | 0 | 0 |
+| bw1_khz | 175.66 to 276.71 | 20.26 to 422.96 | 320.28 to 335.54 | 199.34 to 356.61 | 276.8 to 336.02 | 277.57 to 302.08 |
+| peak1_db | 0.0082195 to 5.5839 | 0.55178 to 0.6234 | 0.0022874 to 0.0034459 | 0 | 0 to 0.0013058 | 0 |
+| bw10_khz | 23.762 to 24.021 | 0.44122 to 43.45 | 28.016 to 31.251 | 9.9119 to 30.288 | 18.157 to 32.716 | 21.856 to 28.276 |
+| peak10_db | 0.0047497 to 0.011702 | 0 | 0 | 0 | 0 | 0 |
 
 ### thd
 
-Netlist: schematic.
+Netlist: boomr_mepr extracted, schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
-| thd10_pct | 4.0441 | 6.4168 | 2.7412 | 2.8072 | 3.0902 | 2.5923 |
-| lag8_mv | 6.7185 | 8.3301 | 4.7957 | 4.478 | 5.27 | 4.1575 |
+| thd10_pct | 3.5704 | 11.729 | 2.9919 | 3.5209 | 3.4316 | 2.9234 |
+| lag8_mv | 5.8683 | 16.141 | 5.1782 | 5.4764 | 5.7836 | 4.6882 |
 
 ### ota
 
-Netlist: schematic.
+Netlist: boomr_mepr extracted, schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -115,62 +123,66 @@ Netlist: schematic.
 
 ### ptat
 
-Netlist: schematic.
+Netlist: boomr_mepr extracted, schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
-| iptat1_ua | 1.9889 | 1.9879 | 2.2239 | 1.8292 | 1.7396 | 2.3444 |
-| iptat10_ua | 0.19895 | 0.19889 | 0.22254 | 0.18281 | 0.17435 | 0.23401 |
-| ratio | 9.9971 | 9.9952 | 9.9931 | 10.006 | 9.9777 | 10.018 |
-| ir_over_ut1 | 2.5119 | 2.5109 | 2.4968 | 2.525 | 2.5007 | 2.5251 |
-| ir_over_ut10 | 2.3718 | 2.3713 | 2.3569 | 2.3822 | 2.3661 | 2.3786 |
-| startup_leak_na | 0.0011108 | 0.0011068 | 0.0013904 | 0.0011967 | 0.0010956 | 0.0010817 |
-| idd_ua | 6.2963 | 6.2842 | 7.0026 | 5.8196 | 5.5066 | 7.4107 |
-| switch_ohm | 21.742 | 23.126 | 29.055 | 16.586 | 22.403 | 22.405 |
-| iout_1v0_ua | 1.9893 | 1.9881 | 2.2245 | 1.8291 | 1.7398 | 2.3447 |
-| iout_1v4_ua | 1.9901 | 1.9889 | 2.2253 | 1.8299 | 1.7405 | 2.3457 |
-| rout_change_pct | 0.04186 | 0.041247 | 0.038527 | 0.044082 | 0.041723 | 0.041197 |
-| vdd_change1_pct | 0.10884 | 0.10733 | 0.097464 | 0.11789 | 0.10773 | 0.10794 |
-| vdd_change10_pct | 0.10815 | 0.10656 | 0.1002 | 0.1161 | 0.10712 | 0.10681 |
-| ic_core | 0.02828 | 0.02854 | 0.028835 | 0.027701 | 0.024846 | 0.033484 |
-| ic_core10 | 0.0028288 | 0.0028553 | 0.0028855 | 0.0027684 | 0.0024902 | 0.0033423 |
+| iptat1_ua | 2.0213 | 2.0202 | 2.2601 | 1.859 | 1.7679 | 2.3826 |
+| iptat10_ua | 0.19928 | 0.19922 | 0.22292 | 0.18311 | 0.17464 | 0.2344 |
+| ratio | 10.143 | 10.141 | 10.139 | 10.152 | 10.123 | 10.164 |
+| ir_over_ut1 | 2.5133 | 2.5123 | 2.498 | 2.5264 | 2.502 | 2.5265 |
+| ir_over_ut10 | 2.3719 | 2.3713 | 2.357 | 2.3823 | 2.3662 | 2.3786 |
+| startup_leak_na | 0.0011107 | 0.0011068 | 0.0013903 | 0.0011966 | 0.0010955 | 0.0010816 |
+| idd_ua | 6.3982 | 6.386 | 7.116 | 5.9139 | 5.5958 | 7.5308 |
+| switch_ohm | 21.742 | 23.126 | 29.055 | 16.586 | 22.404 | 22.406 |
+| iout_1v0_ua | 2.0216 | 2.0204 | 2.2606 | 1.8589 | 1.7681 | 2.3829 |
+| iout_1v4_ua | 2.0225 | 2.0212 | 2.2615 | 1.8598 | 1.7688 | 2.3839 |
+| rout_change_pct | 0.041829 | 0.041221 | 0.038491 | 0.04406 | 0.041699 | 0.041163 |
+| vdd_change1_pct | 0.10886 | 0.10734 | 0.097449 | 0.11792 | 0.10774 | 0.10796 |
+| vdd_change10_pct | 0.10815 | 0.10656 | 0.10019 | 0.1161 | 0.10711 | 0.10681 |
+| ic_core | 0.02874 | 0.029004 | 0.029304 | 0.028153 | 0.02525 | 0.034029 |
+| ic_core10 | 0.0028335 | 0.0028601 | 0.0028903 | 0.0027731 | 0.0024943 | 0.0033479 |
 | n_core | 1.4333 | 1.4333 | 1.4389 | 1.4332 | 1.4333 | 1.4333 |
-| ic_mirror | 0.056263 | 0.054977 | 0.056852 | 0.053947 | 0.048636 | 0.065545 |
-| start1 | -1.9895e-07 | -1.9889e-07 | -2.2254e-07 | -1.8281e-07 | -1.7435e-07 | -2.3401e-07 |
-| start2 | -1.9889e-06 | -1.9879e-06 | -2.2239e-06 | -1.8292e-06 | -1.7396e-06 | -2.3444e-06 |
-| start3 | -1.9895e-07 | -1.9889e-07 | -2.2254e-07 | -1.8281e-07 | -1.7435e-07 | -2.3401e-07 |
-| start4 | -1.9889e-06 | -1.9879e-06 | -2.2239e-06 | -1.8292e-06 | -1.7396e-06 | -2.3444e-06 |
-| switched1 | -1.9889e-06 | -1.988e-06 | -2.2239e-06 | -1.8292e-06 | -1.7396e-06 | -2.3444e-06 |
-| switched10 | -1.9898e-07 | -1.9891e-07 | -2.2261e-07 | -1.8274e-07 | -1.7439e-07 | -2.341e-07 |
+| ic_mirror | 0.057179 | 0.055871 | 0.057777 | 0.054826 | 0.049427 | 0.066612 |
+| start1 | -1.9928e-07 | -1.9922e-07 | -2.2292e-07 | -1.8311e-07 | -1.7464e-07 | -2.344e-07 |
+| start2 | -2.0213e-06 | -2.0202e-06 | -2.2601e-06 | -1.859e-06 | -1.7679e-06 | -2.3826e-06 |
+| start3 | -1.9928e-07 | -1.9922e-07 | -2.2292e-07 | -1.8311e-07 | -1.7464e-07 | -2.344e-07 |
+| start4 | -2.0213e-06 | -2.0202e-06 | -2.2601e-06 | -1.859e-06 | -1.7679e-06 | -2.3826e-06 |
+| switched1 | -2.0213e-06 | -2.0202e-06 | -2.2602e-06 | -1.859e-06 | -1.7679e-06 | -2.3826e-06 |
+| switched10 | -1.9931e-07 | -1.9925e-07 | -2.2299e-07 | -1.8304e-07 | -1.7469e-07 | -2.3449e-07 |
 | startup_ok | 1 | 1 | 1 | 1 | 1 | 1 |
-| switch_error1_pct | 0.00020112 | 0.0045274 | 0.00035973 | -0.00016401 | 5.7485e-05 | -0.00017062 |
-| switch_error10_pct | 0.015079 | 0.014179 | 0.030376 | -0.037034 | 0.025868 | 0.036408 |
+| switch_error1_pct | 4.9474e-05 | -0.0001485 | 0.0045574 | -0.00021517 | 0.00022626 | -4.1972e-05 |
+| switch_error10_pct | 0.016158 | 0.016916 | 0.031581 | -0.037081 | 0.028974 | 0.036732 |
 
 ### mepr
 
-Netlist: schematic.
+Netlist: boomr_mepr extracted, schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
-| rt1_mohm | 1.3914 | 0.74684 | 0.92129 | 0.91281 | 0.94132 | 0.94132 |
-| rt10_mohm | 12.77 | 7.3349 | 8.8738 | 9.5692 | 9.5358 | 9.5358 |
-| vsd_pd_min | 0.48425 | 0.20373 | 0.35402 | 0.31188 | 0.34588 | 0.34588 |
-| filter_hz | 964.52 | 677.18 | 460.64 | 1240.5 | 793.52 | 793.52 |
-| filter10_hz | 893.72 | 556.22 | 369.54 | 1072.9 | 665.26 | 665.26 |
+| rt1_mohm | 1.2084 | 0.85973 | 0.84044 | 0.96692 | 0.9155 | 0.9155 |
+| rt10_mohm | 10.449 | 9.463 | 8.3774 | 10.148 | 9.3777 | 9.3777 |
+| vsd_pd_min | 0.48301 | 0.36321 | 0.36255 | 0.36429 | 0.36393 | 0.36393 |
+| filter_hz | 915.76 | 648.49 | 439.76 | 1191.3 | 760.87 | 760.91 |
+| filter10_hz | 847.48 | 536.49 | 352.5 | 1036.1 | 639.25 | 639.4 |
 
 ## Misses and failures
 
 Rows missed at a crossing:
 
-- tz10 at sf: 13.16 Mohm against at least 7, at most 13 (dc bench, schematic netlist)
-- tz1 at sf: 1.439 Mohm against at least 0.7, at most 1.3 (dc bench, schematic netlist)
-- range_ratio at sf: 9.149 against at least 9.5, at most 10.5 (dc bench, schematic netlist)
-- peak1 at sf: 3.222 dB against at most 1 (ac bench, schematic netlist)
-- thd10 at sf: 4.044 % against at most 0.5 (thd bench, schematic netlist)
-- thd10 at fs: 6.417 % against at most 0.5 (thd bench, schematic netlist)
-- thd10 at slow_hot: 2.741 % against at most 0.5 (thd bench, schematic netlist)
-- thd10 at fast_cold: 2.807 % against at most 0.5 (thd bench, schematic netlist)
-- thd10 at res_high_cap_low: 3.09 % against at most 0.5 (thd bench, schematic netlist)
-- thd10 at res_low_cap_high: 2.592 % against at most 0.5 (thd bench, schematic netlist)
-- window_mnb at sf: 1.452 against at least 3 (dc bench, schematic netlist)
-- follower at fs: 0.1442 nA against at least 1.5 (dc bench, schematic netlist)
+- range_ratio at sf: 8.767 against at least 9.5, at most 10.5 (dc bench; netlists: boomr_mepr extracted, schematic)
+- range_ratio at fs: 11.14 against at least 9.5, at most 10.5 (dc bench; netlists: boomr_mepr extracted, schematic)
+- range_ratio at fast_cold: 10.62 against at least 9.5, at most 10.5 (dc bench; netlists: boomr_mepr extracted, schematic)
+- bw1 at fs: 20.26 kHz against at least 150 (ac bench; netlists: boomr_mepr extracted, schematic)
+- bw10 at fs: 0.4412 kHz against at least 15 (ac bench; netlists: boomr_mepr extracted, schematic)
+- bw10 at fast_cold: 9.912 kHz against at least 15 (ac bench; netlists: boomr_mepr extracted, schematic)
+- peak1 at sf: 5.584 dB against at most 1 (ac bench; netlists: boomr_mepr extracted, schematic)
+- thd10 at sf: 3.57 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
+- thd10 at fs: 11.73 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
+- thd10 at slow_hot: 2.992 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
+- thd10 at fast_cold: 3.521 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
+- thd10 at res_high_cap_low: 3.432 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
+- thd10 at res_low_cap_high: 2.923 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
+- window_mnb at sf: 0.4853 against at least 3 (dc bench; netlists: boomr_mepr extracted, schematic)
+- follower at fs: 0.09933 nA against at least 1.5 (dc bench; netlists: boomr_mepr extracted, schematic)
+- ic_bias at sf: 0.2313 against at most 0.1 (dc bench; netlists: boomr_mepr extracted, schematic)
