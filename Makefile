@@ -38,8 +38,10 @@ test:
 
 check: netlists layout test signoff
 
+# Six runs at a time: an ac or loop run of the extracted chain holds up to
+# 2.9 GB, and eight of them beside other work ran a 24 GB machine out of memory.
 signoff: netlists layout
-	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=slow_cold
 sim: netlists layout

@@ -28,6 +28,7 @@ IPD10H in10h 0 dc 45n ac 1
 
 .control
 set num_threads=1
+save v(out1l) v(out1m) v(out1h) v(out10l) v(out10m) v(out10h)
 ac dec 40 10 100meg
 foreach case 1l 1m 1h 10l 10m 10h
   let z = mag(v(out{$case}))

@@ -52,6 +52,7 @@ IPD10h in10h 0 45n
 
 .control
 set num_threads=1
+save v(a1l) v(b1l) v(a1m) v(b1m) v(a1h) v(b1h) v(a10l) v(b10l) v(a10m) v(b10m) v(a10h) v(b10h) i(VI1l) i(VI1m) i(VI1h) i(VI10l) i(VI10m) i(VI10h)
 ac dec 40 10 100meg
 foreach case 1l 1m 1h 10l 10m 10h
   alter VI{$case} acmag = 0
