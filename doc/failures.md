@@ -175,3 +175,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: with the lift and MLB at half the PTAT current, the ac bench on the extracted chain gave peak10 up to 7.4 dB and peak1 up to 2.7 dB at fast_hot, where the schematic showed none.
 - Cause: LIFT picks up signal through wiring from the chain's G, M and N nets, and on 10 Mohm at fast_hot its impedance is set by MS alone. A copy of the schematic's devices with the extraction's wiring capacitors reproduced the peaking and lost it with LIFT tied to VSS.
 - Fix: MLB at twice the PTAT current and LIFT's rail kept off the signal wiring. The ac bench on the extracted chain gives peak10 0 dB and peak1 0.78 to 0.85 dB at fast_hot.
+
+## Sign-off runs killed for memory
+- Seen: in a CI run beside the crossings and mismatch targets, ngspice stopped with exit code -9 on the ac bench at slow_cold and the loop bench at fast_hot, and the kernel's log named the out-of-memory killer. The planted fault then read pm1 as failing without the fault.
+- Cause: an ac or loop run holds six channels with the extracted chain, up to 2.9 GB each even with only the written nodes saved, and eight sign-off runs beside four corner runs outran the machine's 24 GB.
+- Fix: the ac and loop benches save only the nodes they write, and make check runs sign-off six runs at a time. The corner targets are run apart from CI.
