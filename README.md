@@ -53,34 +53,38 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 <!-- results: written by doc/results.tcl -->
 
-| row | limit | tt | slow_cold | fast_hot | bench | netlist |
-|---|---|---|---|---|---|---|
-| tz10 | >= 7.0, <= 13.0 Mohm | 9.872 | 13.02 | 6.392 | dc | schematic |
-| tz1 | >= 0.7, <= 1.3 Mohm | 0.9768 | 1.352 | 0.7061 | dc | schematic |
-| range_ratio | >= 9.5, <= 10.5 | 10.11 | 9.634 | 9.052 | dc | schematic |
-| tz10_mismatch | <= 0.05 | 0.02183 | tt only | tt only | dc | schematic |
-| offset | <= 2.5 mV | 0.9386 | tt only | tt only | offset | schematic |
-| bw1 | >= 150 kHz | 299.3 to 317.7 | 190 to 197.2 | 499.9 to 574.2 | ac | schematic |
-| bw10 | >= 15 kHz | 25.31 to 28.89 | 17.08 to 19.68 | 59.85 to 73.37 | ac | schematic |
-| peak1 | <= 1.0 dB | 0 | 0 to 1.768 | 0.4514 to 0.6429 | ac | schematic |
-| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | schematic |
-| pm1 | >= 45 deg | 78.8 to 86.59 | 83.4 to 91.15 | 75.1 to 81.99 | loop | schematic |
-| pm10 | >= 45 deg | 88.1 to 88.12 | 88.66 to 88.99 | 87.6 to 87.61 | loop | schematic |
-| thd10 | <= 0.5 % | 2.845 | 4.079 | 2.035 | thd | schematic |
-| power1 | <= 1.5 mW | 0.2509 | tt only | tt only | power | schematic |
-| startup | <= 5000 us | 1017 to 2325 | 937.8 to 2572 | 939.5 to 2018 | startup | schematic |
-| function_typical | <= 30 % | 2.318 | tt only | tt only | function | schematic |
-| function | <= 30 % | 2.318 | 35.16 | 36.08 | function | schematic |
-| model | <= 3 % | not built | not built | not built | model | none |
-| logic | <= 0 | not built | not built | not built | logic | none |
-| flow_violations | <= 0 | not built | not built | not built | flow | none |
-| flow_slack_slow | >= 0 ns | not built | not built | not built | flow | none |
-| flow_slack_fast | >= 0 ns | not built | not built | not built | flow | none |
-| noise | <= 65 fA/rtHz (stretch) | 72.8 | tt only | tt only | noise | schematic |
-| tempco | <= 600 ppm/K (stretch) | 2323 to 3022 | 2970 to 3106 | 1827 to 4014 | tempco | schematic |
-| window_mnb | >= 3 | 5.399 | 1.188 | 9.962 | dc | schematic |
-| window_mpd | >= 3 | 9.179 | 15.83 | 2.715 | dc | schematic |
-| follower | >= 1.5 nA | 19.89 | 163.1 | 3.719 | dc | schematic |
+| row | limit | tt | slow_cold | fast_hot | bench | netlist | commit |
+|---|---|---|---|---|---|---|---|
+| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.986 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7629 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| tz10_mismatch | <= 0.05 | 0.02673 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| offset | <= 2.5 mV | 0.9402 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | dc122f6 |
+| bw1 | >= 150 kHz | 268.8 to 307.8 | 187.2 to 213.1 | 464.9 to 581.2 | ac | boomr_mepr extracted, the rest schematic | dc122f6 |
+| bw10 | >= 15 kHz | 19.66 to 29.76 | 18.26 to 18.86 | 47.16 to 68.53 | ac | boomr_mepr extracted, the rest schematic | dc122f6 |
+| peak1 | <= 1.0 dB | 0 | 0.000658 to 3.063 | 0.78 to 0.8505 | ac | boomr_mepr extracted, the rest schematic | dc122f6 |
+| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | boomr_mepr extracted, the rest schematic | dc122f6 |
+| pm1 | >= 45 deg | 71.86 to 86 | 78.73 to 91.42 | 79.86 to 84.19 | loop | boomr_mepr extracted, the rest schematic | dc122f6 |
+| pm10 | >= 45 deg | 87.88 | 88.72 to 88.88 | 87.39 to 87.4 | loop | boomr_mepr extracted, the rest schematic | dc122f6 |
+| thd10 | <= 0.5 % | 3.182 | 3.672 | 3.201 | thd | boomr_mepr extracted, the rest schematic | dc122f6 |
+| power1 | <= 1.5 mW | 0.255 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | dc122f6 |
+| startup | <= 5000 us | 1182 to 1930 | 1302 to 2704 | 1031 to 2376 | startup | boomr_mepr extracted, the rest schematic | dc122f6 |
+| function_typical | <= 30 % | 6.372 | tt only | tt only | function | boomr_mepr extracted, the rest schematic | dc122f6 |
+| function | <= 30 % | 6.372 | 21.5 | 23.71 | function | boomr_mepr extracted, the rest schematic | dc122f6 |
+| model | <= 3 % | not built | not built | not built | model | none | dc122f6 |
+| logic | <= 0 | not built | not built | not built | logic | none | dc122f6 |
+| flow_violations | <= 0 | not built | not built | not built | flow | none | dc122f6 |
+| flow_slack_slow | >= 0 ns | not built | not built | not built | flow | none | dc122f6 |
+| flow_slack_fast | >= 0 ns | not built | not built | not built | flow | none | dc122f6 |
+| noise | <= 65 fA/rtHz (stretch) | 91.94 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | dc122f6 |
+| tempco | <= 600 ppm/K (stretch) | 1694 to 1828 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | dc122f6 |
+| window_mnb | >= 3 | 3.385 | 0.8716 | 3.166 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | dc | boomr_mepr extracted, the rest schematic | dc122f6 |
+| startup_swings | <= 8 | 0 to 2 | 0 to 2 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | dc122f6 |
+| ota_startup | >= 1 | 1 | 1 | 1 | ota | boomr_mepr extracted, the rest schematic | dc122f6 |
+| psr | >= 20 dB | -6.49 to 22.62 | -3.725 to 27.37 | -7.831 to 24.39 | psr | boomr_mepr extracted, the rest schematic | dc122f6 |
 
 <!-- end of results -->
 
