@@ -372,7 +372,7 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
    * - window_mnb
      - 2
      - Reworked element, kept (dc bench, extracted chain). At slow_cold on 1 Mohm the lift rests on VSS and element 1's G is 28 mV, the bias window of R1.
-     - 3.40 U_T at tt, 0.89 U_T at slow_cold, 3.19 U_T at fast_hot
+     - 3.39 U_T at tt, 0.87 U_T at slow_cold, 3.17 U_T at fast_hot
    * - window_mnb
      - 3
      - N_f = 4 with the lift (dc bench, schematic, a working copy not committed)
