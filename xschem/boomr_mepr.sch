@@ -378,7 +378,7 @@ C {devices/lab_pin.sym} 970 570 0 0 {name=llift6 lab=LIFT}
 C {devices/lab_pin.sym} 1220 570 0 0 {name=llift7 lab=LIFT}
 C {devices/lab_pin.sym} 1470 570 0 0 {name=llift8 lab=LIFT}
 T {LIFT} -400 1000 0 0 0.2 0.2 {}
-T {holds element 1's Z at A, so Mpd keeps about 0.35 V of V_SD at every corner and range; LIFT can only sink, so it rests on VSS where Mpd's V_SG exceeds A (slow corners)} -400 1030 0 0 0.2 0.2 {}
+T {holds element 1's Z n U_T ln 2.5 below A, so Mpd keeps about 0.36 V of V_SD on both ranges; LIFT can only sink, so it rests on VSS where Mpd's V_SG exceeds that (slow_cold)} -400 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} -300 1150 0 0 {name=MT W=4 L=1 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -405,7 +405,7 @@ C {devices/lab_pin.sym} 20 1330 0 1 {name=l_MI2_d lab=Q}
 C {devices/lab_pin.sym} -20 1300 0 0 {name=l_MI2_g lab=Z1}
 C {devices/lab_pin.sym} 20 1270 0 1 {name=l_MI2_s lab=TAIL}
 C {devices/lab_pin.sym} 20 1300 0 1 {name=l_MI2_b lab=TAIL}
-T {senses Z1; equal to MI1, so Z1 settles on A} 40 1280 0 0 0.2 0.2 {}
+T {senses Z1; MI1 is 2.5 times wider, so Z1 settles n U_T ln 2.5 below A and element 1's MnB keeps 3 U_T} 40 1280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1500 0 0 {name=ML1 W=4 L=2 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
