@@ -8,9 +8,9 @@ CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all netlists layout png test check signoff sim crossings mismatch clean
+.PHONY: all netlists layout cosim datasheet png test check signoff sim crossings mismatch clean
 
-all: netlists layout
+all: netlists layout cosim
 	signoff sim $(CONFIG) function --corner tt
 	@cat build/signoff/boomr.sim.function/spec/table.md
 
@@ -21,6 +21,15 @@ $(NETLIST_DIR)/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
 	$(XSCHEM) -o $(NETLIST_DIR) $<
 	@test -s $@
 
+# The control block as the top level runs it in ngspice, through d_cosim. Icarus
+# needs a timescale, which the RTL leaves to its user.
+cosim: build/cosim/boomr_range_ctrl.vvp
+
+build/cosim/boomr_range_ctrl.vvp: rtl/boomr_range_ctrl.sv
+	@mkdir -p build/cosim
+	printf '`timescale 1ns/1ps\n' > build/cosim/timescale.v
+	iverilog -g2012 -s boomr_range_ctrl -o $@ build/cosim/timescale.v $<
+
 # Always drawn afresh (2 s), so that a patched script is never judged by an
 # older GDS. Magic falls back to its prompt after a script error, hence the
 # empty input and the check that the GDS was written.
@@ -29,6 +38,12 @@ layout:
 	$(MAGIC) layout/boomr_mepr.tcl </dev/null
 	@test -s $(LAYOUT)
 
+# Datasheet curves at typical on the extracted chain, and the model's THD
+# sweep, drawn with gnuplot into doc/plots.
+datasheet: netlists layout cosim
+	signoff sim $(CONFIG) curves --corner tt --samples 0 --out build/curves
+	tclsh doc/plots.tcl build/curves/spec/curves/tt build/linearity doc/plots
+
 png: layout
 	klayout -zz -r layout/boomr_mepr_png.py -rd gds=$(LAYOUT) -rd png=doc/boomr_mepr.png \
 		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
@@ -36,21 +51,21 @@ png: layout
 test:
 	tclsh tests/all.tcl
 
-check: netlists layout test signoff
+check: netlists layout cosim test signoff
 
 # Six runs at a time: an ac or loop run of the extracted chain holds up to
 # 2.9 GB, and eight of them beside other work ran a 24 GB machine out of memory.
-signoff: netlists layout
+signoff: netlists layout cosim
 	@status=0; for config in $(CONFIGS); do signoff run -j 6 $$config || status=1; done; exit $$status
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=slow_cold
-sim: netlists layout
+sim: netlists layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Corner runs outside CI, JOBS ngspice processes at a time (two unless set).
 # Each run's console and exit status are kept beside its folder, and the
 # document is written from them, misses and failed runs included.
-crossings: netlists layout
+crossings: netlists layout cosim
 	@rm -rf build/crossings
 	@mkdir -p build/crossings
 	@for corner in $$(tclsh doc/crossings.tcl corners); do \
@@ -61,7 +76,7 @@ crossings: netlists layout
 	done
 	tclsh doc/crossings.tcl crossings
 
-mismatch: netlists layout
+mismatch: netlists layout cosim
 	@rm -rf build/mismatch
 	@mkdir -p build/mismatch
 	@for corner in $$(tclsh doc/crossings.tcl mismatch-corners); do \

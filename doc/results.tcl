@@ -102,19 +102,21 @@ foreach row $rows {
     append table "| $name | [string trim $limit] | [join $cells { | }] | $bench | $netlist | $commit |\n"
 }
 
-# README SECTION
-set channel [open $readme_path r]
-set readme [read $channel]
-close $channel
+# README AND DATASHEET SECTIONS
 set begin "<!-- results: written by doc/results.tcl -->"
 set finish "<!-- end of results -->"
-set first [string first $begin $readme]
-set last [string first $finish $readme]
-if {$first < 0 || $last < $first} {
-    puts stderr "results: README.md has no results markers"
-    exit 1
+foreach target [list $readme_path [file join $root doc datasheet.md]] {
+    set channel [open $target r]
+    set text [read $channel]
+    close $channel
+    set first [string first $begin $text]
+    set last [string first $finish $text]
+    if {$first < 0 || $last < $first} {
+        puts stderr "results: $target has no results markers"
+        exit 1
+    }
+    set text "[string range $text 0 [expr {$first + [string length $begin]}]]\n$table\n[string range $text $last end]"
+    set channel [open $target w]
+    puts -nonewline $channel $text
+    close $channel
 }
-set readme "[string range $readme 0 [expr {$first + [string length $begin]}]]\n$table\n[string range $readme $last end]"
-set channel [open $readme_path w]
-puts -nonewline $channel $readme
-close $channel

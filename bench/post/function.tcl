@@ -13,7 +13,24 @@ proc function_error {out10_lo out10_hi out1_lo out1_hi back10_lo back10_hi} {
     return [tcl::mathfunc::max {*}$errors]
 }
 
+# READY must rise after each RANGE edge and before the first reading of that
+# range, so that every reading is one that a host would take. Times in us.
+proc ready_check {ready10 ready1 ready_back} {
+    set windows [list ready10 $ready10 0 2900 ready1 $ready1 4100 6300 ready_back $ready_back 7500 9700]
+    foreach {name time after before} $windows {
+        if {!($time > $after && $time < $before)} {
+            error "function: $name at $time us, outside $after to $before us"
+        }
+    }
+}
+
 proc function_figures {log} {
+    set times {}
+    foreach name {ready10 ready1 ready_back} {
+        lappend times [measure::log_value $log $name]
+    }
+    ready_check {*}$times
+
     set values {}
     foreach name {out10_lo_v out10_hi_v out1_lo_v out1_hi_v back10_lo_v back10_hi_v} {
         lappend values [measure::log_value $log $name]

@@ -1,0 +1,65 @@
+# Datasheet plots from the curves bench and the model's linearity run.
+# Usage: tclsh doc/plots.tcl CURVES_RUN_DIR LINEARITY_DIR PNG_DIR
+
+lassign $argv curves_dir linearity_dir png_dir
+if {$png_dir eq ""} {
+    puts stderr "plots: usage: tclsh doc/plots.tcl CURVES_RUN_DIR LINEARITY_DIR PNG_DIR"
+    exit 1
+}
+
+# GNUPLOT
+# Installed from the distribution's packages where it is missing.
+if {[auto_execok gnuplot] eq ""} {
+    if {[catch {exec env DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox >@ stdout 2>@ stderr} message]} {
+        puts stderr "plots: gnuplot could not be installed: $message"
+        exit 1
+    }
+}
+
+proc data_file {dir name} {
+    set path [file join $dir $name]
+    if {![file readable $path] || [file size $path] == 0} {
+        puts stderr "plots: $path is missing or empty"
+        exit 1
+    }
+    return $path
+}
+
+# Each plot: file, title, x label, y label, log x, and its curves as
+# {data file} {x column} {y column} {key}.
+set plots [list \
+    [list dc_transfer.png "DC transfer (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
+        [list [data_file $curves_dir curves_dc1.dat] {($1*1e9)} 2 "1 Mohm" \
+              [data_file $curves_dir curves_dc10.dat] {($1*1e9)} 2 "10 Mohm"]] \
+    [list frequency_response.png "Transimpedance against frequency (tt, extracted chain, curves bench)" "frequency (Hz)" "transimpedance (dB Ohm)" 1 \
+        [list [data_file $curves_dir curves_ac.dat] 1 2 "1 Mohm" \
+              [data_file $curves_dir curves_ac.dat] 1 3 "10 Mohm"]] \
+    [list input_noise.png "Input-referred noise, 10 Mohm at 20 nA (tt, extracted chain, curves bench)" "frequency (Hz)" "noise (fA/rtHz)" 1 \
+        [list [data_file $curves_dir curves_noise.dat] 1 {($2*1e15)} "input noise"]] \
+    [list supply_rejection.png "Supply rejection, VDD ripple over OUT ripple (tt, extracted chain, curves bench)" "frequency (Hz)" "rejection (dB)" 1 \
+        [list [data_file $curves_dir curves_psr.dat] 1 2 "1 Mohm at 250 nA" \
+              [data_file $curves_dir curves_psr.dat] 1 3 "10 Mohm at 25 nA"]] \
+    [list thd_amplitude.png "THD at 1 kHz against amplitude (tt, model)" "input amplitude (nA)" "THD (%)" 0 \
+        [list [data_file $linearity_dir thd1.dat] 1 2 "1 Mohm" \
+              [data_file $linearity_dir thd10.dat] 1 2 "10 Mohm"]] \
+]
+
+file mkdir $png_dir
+foreach plot $plots {
+    lassign $plot file title xlabel ylabel logx curves
+    set script "set terminal pngcairo size 640,400 font \"sans,9\"\n"
+    append script "set output \"[file join $png_dir $file]\"\n"
+    append script "set title \"$title\"\nset xlabel \"$xlabel\"\nset ylabel \"$ylabel\"\n"
+    append script "set grid\nset key top left\n"
+    if {$logx} {append script "set logscale x\nset format x \"10^{%T}\"\n"}
+    set items {}
+    foreach {path x y key} $curves {
+        lappend items "\"$path\" skip 1 using $x:$y with lines lw 2 title \"$key\""
+    }
+    append script "plot [join $items {, }]\n"
+    if {[catch {exec gnuplot << $script} message]} {
+        puts stderr "plots: gnuplot failed on $file: $message"
+        exit 1
+    }
+    puts "plots: [file join $png_dir $file]"
+}

@@ -1,0 +1,72 @@
+# BOOMR dual-range photocurrent readout
+
+BOOMR reads the current of a monitor photodiode as a voltage, with 1 Mohm or 10 Mohm of transimpedance, for the laser back-facet and receive-power monitors of a transceiver lane. It is built in SKY130 at 1.8 V. The feedback element is a chain of eight pseudo-resistor elements biased from a PTAT reference, and the range pin switches one resistor in that reference, so nothing large sits in the signal path and both ranges share one element chain. A small control block synchronizes the range pin, orders the two selects and tells the host when OUT is valid.
+
+The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN, and OUT rises to VREF + I_PD R_T. The 10 Mohm range covers about 5 to 120 nA and the 1 Mohm range about 50 nA to 1.2 uA before OUT reaches its upper limit.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | ground | |
+| VREF | input | op-amp reference and photodiode bias, 0.4 V |
+| IN | input | photodiode anode side, the summing node (photodiode up to 10 pF) |
+| OUT | output | VREF + I_PD R_T, for a load of up to 5 pF |
+| RANGE | digital input | high asks for 1 Mohm, low for 10 Mohm, asynchronous |
+| CLK | digital input | housekeeping clock, 1 MHz |
+| RST_N | digital input | asynchronous reset, active low, selects 10 Mohm |
+| READY | digital output | high while OUT is valid on the range that RANGE asks for |
+
+The top level is `spice/boomr.spice`. The control block is `rtl/boomr_range_ctrl.sv`, which the top level runs in ngspice through d_cosim and Icarus. Its digital pins pass through kit buffers (sky130_fd_sc_hd buf_1 at the inputs, buf_2 at SEL1M_C, SEL1M_R and READY).
+
+## Range change
+
+A two-flop synchronizer takes RANGE. During a change the loop keeps the larger feedback capacitor (SEL1M_C high) whenever the resistor is on 10 Mohm or its bias is still moving, because that is the slower and stable setting. READY falls combinationally as soon as RANGE differs from the settled range, so a host never reads the old range as the new one.
+
+| event | going to 1 Mohm | going to 10 Mohm |
+|---|---|---|
+| READY falls | when RANGE moves, before the next clock edge | when RANGE moves, before the next clock edge |
+| RANGE seen by the block | 2 clocks | 2 clocks |
+| first select | SEL1M_C rises | SEL1M_R falls |
+| second select | SEL1M_R rises 16 clocks later | SEL1M_C falls 2048 clocks later |
+| READY rises | 2048 clocks after the change, 2 ms at 1 MHz | 2048 clocks after the change |
+
+Reset selects 10 Mohm with READY low, and READY rises 2048 clocks after reset is released. A RANGE pulse that no clock edge samples starts no change, and a change that arrives during another one restarts the count from the selects as they are. The count covers the bias filter, which settles in about 0.9 ms after a change under current.
+
+## Electrical characteristics
+
+Every figure below comes from one `signoff run signoff/boomr.toml` at the commit in the last column, with boomr_mepr simulated as its Magic extraction inside the closed loop and the other cells as schematics, unless the netlist column says otherwise. A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The rows after tempco are the project's own. The table is written by `tclsh doc/results.tcl` after a sign-off run.
+
+<!-- results: written by doc/results.tcl -->
+<!-- end of results -->
+
+Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause. They are:
+
+- range_ratio at slow_cold, where the lift of Mpd's gate rests on VSS on 1 Mohm.
+- peak1 at slow_cold and 50 nA, from the starved elements at the input end of the chain.
+- thd10 at every corner, about 3 % against 0.5 %, from the drain dependence of Mn and MnB.
+- psr at 100 kHz on 10 Mohm, through the op-amp's input well and the chain's Mn drains.
+- window_mnb at slow_cold, the bias window at the input end on 1 Mohm.
+
+The stretch rows (noise and tempco) are printed and gate nothing.
+
+## Curves
+
+The plots are drawn by `make datasheet`, which runs the curves bench (`bench/curves.spice`) at tt on the extracted chain and the model's THD sweep, and then `tclsh doc/plots.tcl` with gnuplot.
+
+![DC transfer](plots/dc_transfer.png)
+
+![Frequency response](plots/frequency_response.png)
+
+![THD against amplitude](plots/thd_amplitude.png)
+
+![Input noise](plots/input_noise.png)
+
+![Supply rejection](plots/supply_rejection.png)
+
+## Layout
+
+The element chain with its distribution mirror, bias filter and lift block is drawn in Magic by `layout/boomr_mepr.tcl` (715 um by 68 um). The op-amp, the PTAT reference, the feedback capacitors and the control block are not drawn yet as part of this cell.
+
+![boomr_mepr](boomr_mepr.png)
