@@ -3,12 +3,13 @@ NETLIST_DIR := build/netlist
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout/boomr_mepr.gds
+FLOW_GDS := build/flow/results/sky130hd/boomr_range_ctrl/base/6_final.gds
 CONFIG := signoff/boomr.toml
 CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all netlists layout png test check signoff sim crossings mismatch clean
+.PHONY: all netlists layout png test check signoff sim flow flow-png crossings mismatch clean
 
 all: netlists layout
 	signoff sim $(CONFIG) function --corner tt
@@ -35,6 +36,15 @@ png: layout
 
 test:
 	tclsh tests/all.tcl
+
+# The control block through the stock OpenROAD flow, then its slack at the
+# slow and fast corners. CI runs it as the flow bench of signoff.
+flow:
+	tclsh flow/boomr_range_ctrl.tcl
+
+flow-png: flow
+	klayout -zz -r layout/boomr_mepr_png.py -rd gds=$(FLOW_GDS) -rd png=doc/boomr_range_ctrl.png \
+		-rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp -rd width=800 -rd text=false
 
 check: netlists layout test signoff
 

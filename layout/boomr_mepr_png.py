@@ -1,7 +1,7 @@
-# Run as: klayout -zz -r layout/boomr_mepr_png.py -rd gds=GDS -rd png=PNG -rd lyp=LYP
+# Run as: klayout -zz -r layout/boomr_mepr_png.py -rd gds=GDS -rd png=PNG -rd lyp=LYP [-rd width=PIXELS] [-rd text=false]
 import pya
 
-WIDTH = 1800
+WIDTH = int(globals().get("width", 1800))
 MARGIN = 0.02
 
 view = pya.LayoutView()
@@ -10,7 +10,7 @@ view.load_layer_props(lyp)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
+view.set_config("text-visible", globals().get("text", "true"))
 
 # Implants and markers hide the devices at this scale.
 hidden = {"nsdm", "psdm", "lvtn", "hvtp", "npc", "areaid", "pwell", "licon1", "mcon", "via", "via2"}
