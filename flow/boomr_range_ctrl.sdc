@@ -16,8 +16,8 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 # PORT BUDGETS
-# The chip releases RST_N on a CLK edge, so its recovery and removal are timed
-# like a data input.
+# The block has no reset synchronizer, so RST_N must be released on a CLK edge.
+# Its recovery and removal are timed like a data input.
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max [expr {0.2 * $clk_period}] [get_ports rst_n]

@@ -47,6 +47,35 @@ SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SE
 
 `signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and two benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The planted layout fault leaves out the deep n-well under each element's Mn and MnB.
 
+## Control block flow
+
+`flow/boomr_range_ctrl.tcl` takes the range control block (`rtl/boomr_range_ctrl.sv`) through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on sky130hd and then times the routed block. It writes the flow's configuration and every run folder under `build/flow/`, and nothing into the flow's own tree. The flow repairs at the slow and fast Liberty corners together (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) with 0.1 ns of hold margin. Timing repair runs after the clock tree, once `flow/post_cts.tcl` has read the SDC again, so that the port budgets count from the mean clock arrival at the registers (`at_mean_arrival` of signoff's SDC helpers). The block has 18 flip-flops, 73 logic cells, 8 repair buffers and 4 clock tree cells on a 60 um by 60 um die.
+
+![boomr_range_ctrl](doc/boomr_range_ctrl.png)
+
+The SDC (`flow/boomr_range_ctrl.sdc`) constrains CLK at 50 MHz, which is fifty times the housekeeping clock that sets the settle count, and derates cell and net delays by 5 % (late +5 %, early -5 %).
+
+| port | constraint |
+|---|---|
+| clk | 20 ns period, uncertainty 0.2 ns for setup and 0.05 ns for hold |
+| rst_n | input delay 0 to 4 ns, with recovery and removal timed as a release on a CLK edge, which the chip's reset must provide because the block has no reset synchronizer |
+| range_req | asynchronous, 2 ns max delay to the first synchronizer stage and no hold check |
+| range_req to ready | 8 ns max delay, READY's 4 ns output delay included |
+| sel1m_c, sel1m_r, ready | output delay 0 to 4 ns, load 50 fF (sel1m_r 100 fF) |
+
+After the flow, OpenROAD times the routed block with the flow's OpenRCX parasitics, with one corner loaded at a time. The script fails when a loaded net has no parasitics or check_setup warns. Violations are the entries of the detailed router's DRC report plus the nets that the antenna checker marks, and each count must agree with the router's log, so a missing, unreadable or stale report stops the run. The flow bench of `signoff/boomr.toml` runs the script once, and `make flow` runs it alone in about 80 s of wall time on two cores.
+
+| slack | slow | fast |
+|---|---|---|
+| setup, RANGE to the first synchronizer stage (2 ns bound) | 1.322 ns | 1.787 ns |
+| setup, RANGE to READY (8 ns bound) | 2.19 ns | 3.32 ns |
+| setup, register to output | 13.35 ns | 14.92 ns |
+| setup, register to register | 16.14 ns | 18.68 ns |
+| hold, synchronizer's second stage (worst) | 0.648 ns | 0.166 ns |
+| worst of setup and hold (rows flow_slack_slow and flow_slack_fast) | 0.648 ns | 0.166 ns |
+
+Routing left no DRC or antenna violation (row flow_violations). The worst setup and hold figures come from `signoff sim signoff/boomr.toml flow --corner tt --samples 0` on the routed layout, and the other rows from `report_checks` on the same routed layout at each corner. The bench runs neither the kit's DRC decks nor LVS on the GDS. The kit's KLayout deck (`sky130A_mr.drc` with its FEOL, BEOL and off-grid rules, on one thread) found no error in one run on the GDS outside CI.
+
 ## Results
 
 All figures below come from one `signoff run signoff/boomr.toml`, whose commit the last column names, with boomr_mepr simulated as its Magic extraction inside the closed loop and the other cells as schematics. A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The rows after tempco are the project's own. The table is written by `tclsh doc/results.tcl` after a sign-off run. The drawn chain's own rows (chain_ratio and junction_well) come from `signoff run signoff/boomr_mepr.toml` and are given below the table.
@@ -90,7 +119,7 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
 
-Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the model, the control block and its flow, the top level, the datasheet, and the planted faults of the model and the logic. Two planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain) and an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the model, the control block's bench, the top level, the datasheet, and the planted faults of the model and the logic. Two planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain) and an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
 
 ## Use
 
@@ -101,10 +130,12 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | `make sim BENCH=ac CORNER=slow_cold` | one bench at one corner while designing |
 | `make layout` | draws the chain into `build/layout/boomr_mepr.gds` |
 | `make png` | redraws `doc/boomr_mepr.png` from the layout with KLayout |
+| `make flow` | takes the control block through the stock OpenROAD flow into `build/flow/` and prints its violations and slack |
+| `make flow-png` | runs the flow and redraws `doc/boomr_range_ctrl.png` from its GDS |
 | `make crossings` | runs the block and channel benches at sf, fs, slow_hot, fast_cold and the two opposite passive corners, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the 30 fixed-seed mismatch samples of the dc and offset benches at slow_cold and fast_hot, outside CI, and writes `doc/mismatch.md` |
 
-The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, and KLayout for the picture only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
+The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, openroad and yosys with OpenROAD-flow-scripts at `FLOW_HOME` for the control block, and KLayout for the pictures only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 
 ## Benches
 

@@ -180,3 +180,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: in a CI run beside the crossings and mismatch targets, ngspice stopped with exit code -9 on the ac bench at slow_cold and the loop bench at fast_hot, and the kernel's log named the out-of-memory killer. The planted fault then read pm1 as failing without the fault.
 - Cause: an ac or loop run holds six channels with the extracted chain, up to 2.9 GB each even with only the written nodes saved, and eight sign-off runs beside four corner runs outran the machine's 24 GB.
 - Fix: the ac and loop benches save only the nodes they write, and make check runs sign-off six runs at a time. The corner targets are run apart from CI.
+
+## READY's bound left the control block 1 ns
+- Seen: in the first run of the stock flow on the control block, with a 5 ns max delay from RANGE to READY, timing repair after the clock tree stopped at -0.044 ns on READY (RSZ-0062 in the CTS log), and the flow's final report gave -0.04 ns.
+- Cause: OpenSTA counts an output's external delay inside a set_max_delay that ends at that output, so READY's 4 ns output delay left 1 ns for the input buffer, the comparison gates and the output buffer into 50 fF. The routed path took 1.04 ns at the slow corner.
+- Fix: the bound is 0.4 of a period (8 ns) with READY's output delay inside it, which leaves the block 4 ns. The path has 2.19 ns of slack at the slow corner and 3.32 ns at the fast corner after the flow (flow bench, routed layout).
