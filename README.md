@@ -74,7 +74,7 @@ After the flow, OpenROAD times the routed block with the flow's OpenRCX parasiti
 | hold, synchronizer's second stage (worst) | 0.648 ns | 0.166 ns |
 | worst of setup and hold (rows flow_slack_slow and flow_slack_fast) | 0.648 ns | 0.166 ns |
 
-Routing left no DRC or antenna violation (row flow_violations). The worst setup and hold figures come from `signoff sim signoff/boomr.toml flow --corner tt --samples 0` on the routed layout, and the other rows from `report_checks` on the same routed layout at each corner. The bench runs neither the kit's DRC decks nor LVS on the GDS. The kit's KLayout deck (`sky130A_mr.drc` with its FEOL, BEOL and off-grid rules, on one thread) found no error in one run on the GDS outside CI.
+Routing left no DRC or antenna violation (row flow_violations). The worst setup and hold figures come from `signoff sim signoff/boomr.toml flow --corner tt --samples 0` at commit 0444a18 on the routed layout, and the other rows from `report_checks` on the same routed layout at each corner. The bench runs neither the kit's DRC decks nor LVS on the GDS. The kit's KLayout deck (`sky130A_mr.drc` with its FEOL, BEOL and off-grid rules, on one thread) found no error on the GDS of that run, outside CI.
 
 ## Results
 
