@@ -50,6 +50,8 @@ module boomr_range_ctrl #(
   // SELECT ORDER
   // The large capacitor stays in while the resistor is on 10 Mohm or the bias
   // is still moving, which keeps the loop at its slower, stable setting.
+  // The count is zero on the edge that raises sel1m_c, so sel1m_r waits for
+  // STEP_CLOCKS - 1 to rise exactly STEP_CLOCKS edges later.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sel1m_c <= 1'b0;
@@ -59,7 +61,7 @@ module boomr_range_ctrl #(
       else            sel1m_r <= 1'b0;
     end else if (target) begin
       sel1m_c <= 1'b1;
-      if (count >= COUNT_BITS'(STEP_CLOCKS)) sel1m_r <= 1'b1;
+      if (count >= COUNT_BITS'(STEP_CLOCKS - 1)) sel1m_r <= 1'b1;
     end else begin
       sel1m_r <= 1'b0;
       if (settled) sel1m_c <= 1'b0;
