@@ -8,7 +8,7 @@ CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all netlists layout png test check signoff sim crossings mismatch clean
+.PHONY: all netlists layout png test check signoff sim logic crossings mismatch clean
 
 all: netlists layout
 	signoff sim $(CONFIG) function --corner tt
@@ -46,6 +46,9 @@ signoff: netlists layout
 # one bench at one corner while designing: make sim BENCH=ac CORNER=slow_cold
 sim: netlists layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+logic:
+	tclsh bench/logic/run.tcl
 
 # Corner runs outside CI, JOBS ngspice processes at a time (two unless set).
 # Each run's console and exit status are kept beside its folder, and the
