@@ -169,8 +169,8 @@ Second review of the plan
    * - 4
      - READY could stay high for 2 to 3 us after RANGE changes, so a host could read the old range.
      - blocks the control block
-     - Not built: the control block does not exist yet. Its description in the pending list carries the rule that READY falls combinationally as soon as RANGE differs from the settled range, and that the logic bench checks it before the next clock edge.
-     - pending until the control block is built
+     - ``ready`` is the registered flag gated by a comparison of the RANGE pin with the settled range, so it falls as soon as RANGE moves. The logic bench checks it 1 ns after every move of RANGE, once 5 ns before a clock edge, and finds it low. The planted fault late_ready removes the comparison and gives 25 failures.
+     - logic bench (row logic); fault late_ready
 
 Review of the first cut
 -----------------------

@@ -26,6 +26,47 @@ The photodiode cathode sits on IN at VREF (0.4 V), the photocurrent leaves IN, a
 
 SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SEL1M_C and SEL1M_R together from a RANGE pin through two kit inverters (`bench/harness.spice`), with the photodiode capacitance, VREF through 1 kOhm and the 5 pF load.
 
+## Control block
+
+`boomr_range_ctrl` (`rtl/boomr_range_ctrl.sv`) drives the two selects from the RANGE pin on the 1 MHz housekeeping clock and tells the host when OUT is valid.
+
+| port | direction | function |
+|---|---|---|
+| `clk` | in | housekeeping clock, 1 MHz |
+| `rst_n` | in | asynchronous reset, active low |
+| `range_req` | in | RANGE pin, high asks for 1 Mohm |
+| `sel1m_c` | out | adds the 1 Mohm range's capacitor (SEL1M_C) |
+| `sel1m_r` | out | selects the 1 Mohm bias current (SEL1M_R) |
+| `ready` | out | OUT is valid on the range that RANGE asks for |
+
+| parameter | default | function |
+|---|---|---|
+| `STEP_CLOCKS` | 16 | clocks by which `sel1m_c` leads `sel1m_r` going to 1 Mohm |
+| `SETTLE_CLOCKS` | 2048 | settle count (2 ms), which covers the bias filter |
+
+The safe state during a change is the large capacitor with the large resistor, so the capacitor is in whenever the bias current is moving.
+
+- RANGE passes a two-flop synchronizer. The first select moves two clock edges after the edge that samples the new level.
+- Going to 1 Mohm, `sel1m_c` rises first and `sel1m_r` follows exactly 16 clocks later.
+- Going to 10 Mohm, `sel1m_r` falls first and `sel1m_c` falls after the settle count, 2049 clocks later.
+- `ready` rises 2048 to 2052 clocks after the edge that sampled the new level, once both selects are on the new range.
+- `ready` falls combinationally as soon as RANGE differs from the settled range, before any clock edge.
+- A change that arrives during another one restarts the count from the selects as they are. `sel1m_r` is never high while `sel1m_c` is low.
+- Reset selects 10 Mohm (both selects low) and holds `ready` low. `ready` rises 2048 clocks after reset is released.
+
+A RANGE pulse that falls between two clock edges starts nothing, and `ready` returns with the pin. A pulse that spans one edge runs as two changes, and `ready`, which returns with the pin, falls again on the edge that moves the first select.
+
+`make logic` runs the control block's bench (`tclsh bench/logic/run.tcl`, the row logic). It compiles two testbenches with `iverilog -g2012`, runs them with vvp and prints `failures = N`, the sum of their failed checks. It exits non-zero when a compile or a run fails or a testbench prints no result line. The testbench `bench/logic/boomr_range_ctrl_tb.sv` drives the real-number model's selects from the block, with a photocurrent on the model's input, and covers power-up, a change in each direction, a RANGE pulse between edges on each range, changes reversed before and after `sel1m_r` moves in both directions, a pulse across one edge, and a reset on 1 Mohm. It holds the block to these rules:
+
+- `ready` is low 1 ns after RANGE moves away from the settled range (once 5 ns before a clock edge), and high 1 ns after a pulse between edges ends.
+- While `ready` is high, both selects equal RANGE. `sel1m_r` is never high while `sel1m_c` is low.
+- The first select moves two edges after the sampling edge, and `sel1m_r` rises exactly 16 clocks after `sel1m_c`.
+- `sel1m_c` falls no sooner than 2048 clocks after `sel1m_r` fell, and before `ready` rises.
+- `ready` rises 2048 to 2052 clocks after the sampling edge, and is high whenever RANGE has been steady for longer.
+- At the edge on which `ready` rises, OUT is within 1 % of the swing from the model's own DC transfer on that range. The slope between 5 and 45 nA on 10 Mohm and between 50 and 450 nA on 1 Mohm is within 1 % of the model's, read 20 time constants of the output pole after each step.
+
+The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown or floating output. It checks every output 1 ns after each rising edge and at each falling edge, in reset (with RANGE moved during reset) and for 2100 clocks after it, with RANGE low, then high, then low again. `tests/logic.test` checks the result reader and the runner's refusal of a failed compile or run.
+
 ## Layout of the chain
 
 `boomr_mepr` is drawn in Magic by `layout/boomr_mepr.tcl`, which places the kit's device generators and wires them by explicit paths. The cell is 715 um by 68 um.
@@ -90,7 +131,7 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
 
-Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the model, the control block and its flow, the top level, the datasheet, and the planted faults of the model and the logic. Two planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain) and an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the model, the control block's flow, the top level, the datasheet, and the planted fault of the model. Three planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row), and the control block's `ready` taken from its registered flag alone, so that it stays high for two to three clocks after RANGE moves (caught by the logic row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
 
 ## Use
 
@@ -99,12 +140,13 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | `make` | builds the netlists and runs the function bench at typical, then prints its results table |
 | `make check` | what CI runs: netlists, the layout, the measurement tests, then `signoff run` on `signoff/boomr_mepr.toml` and `signoff/boomr.toml` |
 | `make sim BENCH=ac CORNER=slow_cold` | one bench at one corner while designing |
+| `make logic` | the control block's testbench and reset test in Icarus |
 | `make layout` | draws the chain into `build/layout/boomr_mepr.gds` |
 | `make png` | redraws `doc/boomr_mepr.png` from the layout with KLayout |
 | `make crossings` | runs the block and channel benches at sf, fs, slow_hot, fast_cold and the two opposite passive corners, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the 30 fixed-seed mismatch samples of the dc and offset benches at slow_cold and fast_hot, outside CI, and writes `doc/mismatch.md` |
 
-The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, and KLayout for the picture only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
+The project needs these tools on the PATH: xschem, ngspice, magic, Icarus Verilog (iverilog and vvp), tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, and KLayout for the picture only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 
 ## Benches
 
@@ -126,6 +168,7 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 | noise | in_fa at 10 kHz from `.noise` |
 | tempco | tc_ppm from 0 to 70 C on both ranges |
 | ota | startup_ok and the op-amp's own figures; the row ota_startup reads it |
+| logic | failures, the control block's testbench and reset test in Icarus (a command bench with no corners) |
 | chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
 | window, element, mepr, ptat | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |

@@ -180,3 +180,23 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: in a CI run beside the crossings and mismatch targets, ngspice stopped with exit code -9 on the ac bench at slow_cold and the loop bench at fast_hot, and the kernel's log named the out-of-memory killer. The planted fault then read pm1 as failing without the fault.
 - Cause: an ac or loop run holds six channels with the extracted chain, up to 2.9 GB each even with only the written nodes saved, and eight sign-off runs beside four corner runs outran the machine's 24 GB.
 - Fix: the ac and loop benches save only the nodes they write, and make check runs sign-off six runs at a time. The corner targets are run apart from CI.
+
+## Resistor select one clock late
+- Seen: the logic bench (`tclsh bench/logic/run.tcl`, the control block as first committed) gave 4 failures in 5822 checks. Going to 1 Mohm `sel1m_r` rose 17 clocks after `sel1m_c`, and after a reversed change and after a pulse across one edge it rose 19 clocks after the sampling edge instead of 18.
+- Cause: the count is cleared on the edge that raises `sel1m_c`, and `sel1m_r` waited for the count to reach STEP_CLOCKS, one edge more than the 16 clocks that the plan gives.
+- Fix: `sel1m_r` rises once the count reaches STEP_CLOCKS - 1. The bench then gives 0 failures.
+
+## Model output held at zero
+- Seen: the channel model with its inputs set at declaration and never moved gave OUT = 0 V after 200 us, where its transfer gives 0.85 V.
+- Cause: the model's `always @*` blocks run only when an input changes, so the time constant and the DC target stayed at zero and the output pole copied zero every step.
+- Fix: the testbench applies the photocurrent and lowers reset at 200 ns, so both blocks run. The model itself is not changed here. With `always_comb` its blocks would also run at time zero.
+
+## Reset test flagged known outputs
+- Seen: the first reset test reported 12684 failures in 12687 checks, each printing all three outputs as 0.
+- Cause: Icarus 13 returns 1 from `$isunknown` on a concatenation of known bits (`{a, b, c}` with all three at 0), while it reads a single bit or a vector variable correctly.
+- Fix: each output is tested on its own, and the test first checks its detector on x, z, 0 and 1, so a detector that never fires cannot pass it.
+
+## Edge count read at the edge
+- Seen: a first run of the logic bench reported "the RANGE pulse spanned a clock edge" for pulses that lay between edges.
+- Cause: the pulse task read the bench's edge counter right after waiting for a rising edge, in the same time step as the increment, so it read the count before or after the increment depending on process order.
+- Fix: the counter is read after the pulse's start delay, away from any edge. The bench's other reads of the edge counter are made 1 ns or more after an edge.
