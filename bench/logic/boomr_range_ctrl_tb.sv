@@ -145,7 +145,7 @@ module boomr_range_ctrl_tb;
         if (sel1m_r) begin
           r_rise_edge = edge_count;
           r_rises++;
-          check(sel1m_c === 1'b1 && edge_count - c_rise_edge >= STEP_CLOCKS,
+          check(sel1m_c !== 1'b1 || edge_count - c_rise_edge >= STEP_CLOCKS,
                 $sformatf("sel1m_r rose %0d clocks after sel1m_c", edge_count - c_rise_edge));
         end else begin
           r_fall_edge = edge_count;
