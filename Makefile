@@ -9,7 +9,7 @@ CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all netlists layout cosim datasheet png test check signoff sim flow flow-png crossings mismatch clean
+.PHONY: all netlists layout cosim datasheet png test check signoff sim flow flow-png logic crossings mismatch clean
 
 all: netlists layout cosim
 	signoff sim $(CONFIG) function --corner tt
@@ -71,6 +71,9 @@ signoff: netlists layout cosim
 # one bench at one corner while designing: make sim BENCH=ac CORNER=slow_cold
 sim: netlists layout cosim
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+logic:
+	tclsh bench/logic/run.tcl
 
 # Corner runs outside CI, JOBS ngspice processes at a time (two unless set).
 # Each run's console and exit status are kept beside its folder, and the
