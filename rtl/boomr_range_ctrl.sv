@@ -13,11 +13,26 @@ module boomr_range_ctrl #(
 
   localparam int COUNT_BITS = $clog2(SETTLE_CLOCKS + 1);
 
-  // SYNCHRONIZER
-  logic range_meta, range_sync;
+  // RESET SYNCHRONIZER
+  // RST_N comes from the host at any time. It clears every flop at once, and
+  // the block leaves reset two edges after its release, all flops on one edge.
+  logic reset_meta_n, reset_n;
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
+      reset_meta_n <= 1'b0;
+      reset_n      <= 1'b0;
+    end else begin
+      reset_meta_n <= 1'b1;
+      reset_n      <= reset_meta_n;
+    end
+  end
+
+  // RANGE SYNCHRONIZER
+  logic range_meta, range_sync;
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       range_meta <= 1'b0;
       range_sync <= 1'b0;
     end else begin
@@ -35,8 +50,8 @@ module boomr_range_ctrl #(
 
   assign settled = (count == COUNT_BITS'(SETTLE_CLOCKS));
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       target <= 1'b0;
       count  <= '0;
     end else if (range_sync != target) begin
@@ -52,8 +67,8 @@ module boomr_range_ctrl #(
   // is still moving, which keeps the loop at its slower, stable setting.
   // The count is zero on the edge that raises sel1m_c, so sel1m_r waits for
   // STEP_CLOCKS - 1 to rise exactly STEP_CLOCKS edges later.
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) begin
       sel1m_c <= 1'b0;
       sel1m_r <= 1'b0;
     end else if (range_sync != target) begin
@@ -73,8 +88,8 @@ module boomr_range_ctrl #(
   // at once, before the synchronizer has seen the new level.
   logic ready_q;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) ready_q <= 1'b0;
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) ready_q <= 1'b0;
     else        ready_q <= settled && (range_sync == target) && (sel1m_c == target) && (sel1m_r == target);
   end
 

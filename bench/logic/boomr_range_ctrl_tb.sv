@@ -7,6 +7,7 @@ module boomr_range_ctrl_tb;
   localparam int  STEP_CLOCKS   = 16;
   localparam int  SETTLE_CLOCKS = 2048;
   localparam int  SYNC_EDGES    = 2;       // sampling edge to the first select move
+  localparam int  RESET_EDGES   = 2;       // release of RST_N to the first edge out of reset
   localparam int  READY_SPREAD  = 4;       // ready rises within this many clocks past the settle count
   localparam real TOLERANCE     = 0.01;    // OUT against the model's own transfer, share of the swing
   localparam real PI            = 3.141592653589793;
@@ -381,7 +382,11 @@ module boomr_range_ctrl_tb;
     wait_edges(5);
     rst_n = 1'b1;
     wait_sampled(sampled);
-    wait_edges(SYNC_EDGES + STEP_CLOCKS + 2);
+
+    // The block leaves reset on the second edge after the release, and its
+    // range synchronizer samples the pin from there.
+    sampled = sampled + RESET_EDGES;
+    wait_edges(RESET_EDGES + SYNC_EDGES + STEP_CLOCKS + 2);
     check(c_rise_edge - sampled == SYNC_EDGES, $sformatf("released on 1 Mohm: sel1m_c rose %0d clocks after the first edge", c_rise_edge - sampled));
     check(r_rise_edge - c_rise_edge == STEP_CLOCKS, $sformatf("released on 1 Mohm: sel1m_r rose %0d clocks after sel1m_c", r_rise_edge - c_rise_edge));
     wait_ready(sampled, "released on 1 Mohm", ready_edge);
