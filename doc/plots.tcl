@@ -26,11 +26,13 @@ proc data_file {dir name} {
 }
 
 # Each plot: file, title, x label, y label, log x, and its curves as
-# {data file} {x column} {y column} {key}.
+# {data file} {x column} {y column} {key}. The DC transfer is a 20 ms ramp from
+# 1 ms on, so its time scale turns into the photocurrent.
 set plots [list \
-    [list dc_transfer.png "DC transfer (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
-        [list [data_file $curves_dir curves_dc1.dat] {($1*1e9)} 2 "1 Mohm" \
-              [data_file $curves_dir curves_dc10.dat] {($1*1e9)} 2 "10 Mohm"]] \
+    [list dc_transfer_1m.png "DC transfer, 1 Mohm (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
+        [list [data_file $curves_dir curves_dc.dat] {($1 < 1e-3 ? 1/0 : ($1-1e-3)/20e-3*1500)} 2 "1 Mohm"]] \
+    [list dc_transfer_10m.png "DC transfer, 10 Mohm (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
+        [list [data_file $curves_dir curves_dc.dat] {($1 < 1e-3 ? 1/0 : ($1-1e-3)/20e-3*150)} 3 "10 Mohm"]] \
     [list frequency_response.png "Transimpedance against frequency (tt, extracted chain, curves bench)" "frequency (Hz)" "transimpedance (dB Ohm)" 1 \
         [list [data_file $curves_dir curves_ac.dat] 1 2 "1 Mohm" \
               [data_file $curves_dir curves_ac.dat] 1 3 "10 Mohm"]] \

@@ -24,7 +24,7 @@ The photodiode cathode sits on IN at VREF (0.4 V), the photocurrent leaves IN, a
 | `boomr_cfb` | `xschem/boomr_cfb.sch` | IN OUT VREF SEL1M VDD VSS | C10 (0.82 pF) always in, 0.10 pF more on 1 Mohm, in cap_mim_m3_1 |
 | `boomr_channel` | `spice/boomr_channel.spice` | VDD VSS VREF IN OUT SEL1M_C SEL1M_R | the four cells |
 
-SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SEL1M_C and SEL1M_R together from a RANGE pin through two kit inverters (`bench/harness.spice`), with the photodiode capacitance, VREF through 1 kOhm and the 5 pF load.
+SEL1M high selects 1 Mohm. The channel benches other than the function bench drive SEL1M_C and SEL1M_R together from a RANGE pin through two kit inverters (`bench/harness.spice`), with the photodiode capacitance, VREF through 1 kOhm and the 5 pF load. The function bench runs the top level with the control block acting.
 
 ## Control block
 
@@ -33,7 +33,7 @@ SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SE
 | port | direction | function |
 |---|---|---|
 | `clk` | in | housekeeping clock, 1 MHz |
-| `rst_n` | in | asynchronous reset, active low |
+| `rst_n` | in | reset, active low, asserted at once and released through a two-flop synchronizer |
 | `range_req` | in | RANGE pin, high asks for 1 Mohm |
 | `sel1m_c` | out | adds the 1 Mohm range's capacitor (SEL1M_C) |
 | `sel1m_r` | out | selects the 1 Mohm bias current (SEL1M_R) |
@@ -52,7 +52,7 @@ The safe state during a change is the large capacitor with the large resistor, s
 - `ready` rises 2048 to 2052 clocks after the edge that sampled the new level, once both selects are on the new range.
 - `ready` falls combinationally as soon as RANGE differs from the settled range, before any clock edge.
 - A change that arrives during another one restarts the count from the selects as they are. `sel1m_r` is never high while `sel1m_c` is low.
-- Reset selects 10 Mohm (both selects low) and holds `ready` low. `ready` rises 2048 clocks after reset is released.
+- Reset selects 10 Mohm (both selects low) and holds `ready` low. The block leaves reset on the second clock edge after RST_N rises, and `ready` rises about 2052 clocks after the release.
 
 A RANGE pulse that falls between two clock edges starts nothing, and `ready` returns with the pin. A pulse that spans one edge runs as two changes, and `ready`, which returns with the pin, falls again on the edge that moves the first select.
 
@@ -66,6 +66,23 @@ A RANGE pulse that falls between two clock edges starts nothing, and `ready` ret
 - At the edge on which `ready` rises, OUT is within 1 % of the swing from the model's own DC transfer on that range. The slope between 5 and 45 nA on 10 Mohm and between 50 and 450 nA on 1 Mohm is within 1 % of the model's, read 20 time constants of the output pole after each step.
 
 The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown or floating output. It checks every output 1 ns after each rising edge and at each falling edge, in reset (with RANGE moved during reset) and for 2100 clocks after it, with RANGE low, then high, then low again. `tests/logic.test` checks the result reader and the runner's refusal of a failed compile or run.
+
+## Top level
+
+`spice/boomr.spice` is the whole circuit: the channel and the control block. The block runs inside ngspice through d_cosim and Icarus, compiled by `make cosim` into `build/cosim/boomr_range_ctrl.vvp`. Its selects and READY leave the bridges through kit buffers (sky130_fd_sc_hd buf_2), so every edge that reaches the channel comes from a kit cell, and RST_N and RANGE enter through kit buffers (buf_1).
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| VREF | in | 0.4 V reference |
+| IN | in | photodiode, up to 10 pF |
+| OUT | out | VREF + I_PD R_T into up to 5 pF |
+| RANGE | in | high asks for 1 Mohm |
+| CLK | in | 1 MHz housekeeping clock |
+| RST_N | in | reset, active low, selects 10 Mohm |
+| READY | out | OUT is valid on the range that RANGE asks for |
+
+The function bench runs the top level from a 1 us supply ramp with reset held for 50 us. It reads OUT at two inputs on 10 Mohm after READY, changes RANGE to 1 Mohm, reads two inputs after READY rises again, changes back and reads again. The post script fails the run when READY does not rise between a change and the first reading of the new range. The clock is a sine through 1 kOhm, which the bridge squares, because a pulse source's breakpoints multiplied the run's time steps (see `doc/failures.md`).
 
 ## Layout of the chain
 
@@ -90,7 +107,7 @@ The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown o
 
 ## Control block flow
 
-`flow/boomr_range_ctrl.tcl` takes the range control block (`rtl/boomr_range_ctrl.sv`) through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on sky130hd and then times the routed block. It writes the flow's configuration and every run folder under `build/flow/`, and nothing into the flow's own tree. The flow repairs at the slow and fast Liberty corners together (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) with 0.1 ns of hold margin. Timing repair runs after the clock tree, once `flow/post_cts.tcl` has read the SDC again, so that the port budgets count from the mean clock arrival at the registers (`at_mean_arrival` of signoff's SDC helpers). The block has 18 flip-flops, 73 logic cells, 8 repair buffers and 4 clock tree cells on a 60 um by 60 um die.
+`flow/boomr_range_ctrl.tcl` takes the range control block (`rtl/boomr_range_ctrl.sv`) through the stock OpenROAD-flow-scripts flow in `$FLOW_HOME` on sky130hd and then times the routed block. It writes the flow's configuration and every run folder under `build/flow/`, and nothing into the flow's own tree. The flow repairs at the slow and fast Liberty corners together (ss at 100 C and 1.60 V, ff at -40 C and 1.95 V) with 0.1 ns of hold margin. Timing repair runs after the clock tree, once `flow/post_cts.tcl` has read the SDC again, so that the port budgets count from the mean clock arrival at the registers (`at_mean_arrival` of signoff's SDC helpers). The block has 20 flip-flops on a 60 um by 60 um die.
 
 ![boomr_range_ctrl](doc/boomr_range_ctrl.png)
 
@@ -99,7 +116,7 @@ The SDC (`flow/boomr_range_ctrl.sdc`) constrains CLK at 50 MHz, which is fifty t
 | port | constraint |
 |---|---|
 | clk | 20 ns period, uncertainty 0.2 ns for setup and 0.05 ns for hold |
-| rst_n | input delay 0 to 4 ns, with recovery and removal timed as a release on a CLK edge, which the chip's reset must provide because the block has no reset synchronizer |
+| rst_n | input delay 0 to 4 ns and a false path, since it only clears the two flops of the block's reset synchronizer, whose release is retimed there |
 | range_req | asynchronous, 2 ns max delay to the first synchronizer stage and no hold check |
 | range_req to ready | 8 ns max delay, READY's 4 ns output delay included |
 | sel1m_c, sel1m_r, ready | output delay 0 to 4 ns, load 50 fF (sel1m_r 100 fF) |
@@ -108,14 +125,11 @@ After the flow, OpenROAD times the routed block with the flow's OpenRCX parasiti
 
 | slack | slow | fast |
 |---|---|---|
-| setup, RANGE to the first synchronizer stage (2 ns bound) | 1.322 ns | 1.787 ns |
-| setup, RANGE to READY (8 ns bound) | 2.19 ns | 3.32 ns |
-| setup, register to output | 13.35 ns | 14.92 ns |
-| setup, register to register | 16.14 ns | 18.68 ns |
-| hold, synchronizer's second stage (worst) | 0.648 ns | 0.166 ns |
-| worst of setup and hold (rows flow_slack_slow and flow_slack_fast) | 0.648 ns | 0.166 ns |
+| worst setup | 1.332 ns | 1.790 ns |
+| worst hold | 0.260 ns | 0.109 ns |
+| worst of setup and hold (rows flow_slack_slow and flow_slack_fast) | 0.260 ns | 0.109 ns |
 
-Routing left no DRC or antenna violation (row flow_violations). The worst setup and hold figures come from `signoff sim signoff/boomr.toml flow --corner tt --samples 0` at commit 0444a18 on the routed layout, and the other rows from `report_checks` on the same routed layout at each corner. The bench runs neither the kit's DRC decks nor LVS on the GDS. The kit's KLayout deck (`sky130A_mr.drc` with its FEOL, BEOL and off-grid rules, on one thread) found no error on the GDS of that run, outside CI.
+Routing left no DRC or antenna violation (row flow_violations). The figures come from `signoff sim signoff/boomr.toml flow --corner tt --samples 0` at commit c47290a on the routed layout. The bench runs neither the kit's DRC decks nor LVS on the GDS. The kit's KLayout deck (`sky130A_mr.drc` with its FEOL, BEOL and off-grid rules, on one thread) found no error on the GDS of an earlier run without the reset synchronizer (commit 0444a18), outside CI, and was not run on the present one.
 
 ## Results
 
@@ -194,7 +208,7 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 | thd | thd10_pct from ngspice's `fourier`, and lag8_mv, the 1 kHz part of V(M8) - V(G8) |
 | power | p1_mw averaged over a transient on 1 Mohm |
 | startup | settle_us from 1 us and 1 ms supply ramps on both ranges, every node from zero, and swings, OUT's reversals above 20 mV after the ramp |
-| function | err_pct from power-up through both ranges, a range change to 1 Mohm and back to 10 Mohm, read before each edge |
+| function | err_pct on the top level with the control block acting, from power-up and reset through both ranges, a range change to 1 Mohm and back to 10 Mohm, each range read after READY; ready10, ready1 and ready_back, the times at which READY rose |
 | psr | psr_db, OUT ripple against VDD ripple at 1, 10 and 100 kHz on both ranges, through a 2 ohm supply with 100 nF |
 | noise | in_fa at 10 kHz from `.noise` |
 | tempco | tc_ppm from 0 to 70 C on both ranges |

@@ -2,7 +2,7 @@
 
 BOOMR reads the current of a monitor photodiode as a voltage, with 1 Mohm or 10 Mohm of transimpedance, for the laser back-facet and receive-power monitors of a transceiver lane. It is built in SKY130 at 1.8 V. The feedback element is a chain of eight pseudo-resistor elements biased from a PTAT reference, and the range pin switches one resistor in that reference, so nothing large sits in the signal path and both ranges share one element chain. A small control block synchronizes the range pin, orders the two selects and tells the host when OUT is valid.
 
-The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN, and OUT rises to VREF + I_PD R_T. The 10 Mohm range covers about 5 to 120 nA and the 1 Mohm range about 50 nA to 1.2 uA before OUT reaches its upper limit.
+The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN, and OUT rises to VREF + I_PD R_T. The transimpedance rows are judged from 5 to 45 nA on 10 Mohm and from 50 to 450 nA on 1 Mohm. Above that the transfer compresses, and OUT reaches 1.56 V at 150 nA on 10 Mohm and 1.63 V at 1.5 uA on 1 Mohm (curves bench, tt, extracted chain).
 
 ## Pins
 
@@ -55,7 +55,9 @@ The stretch rows (noise and tempco) are printed and gate nothing.
 
 The plots are drawn by `make datasheet`, which runs the curves bench (`bench/curves.spice`) at tt on the extracted chain and the model's THD sweep, and then `tclsh doc/plots.tcl` with gnuplot.
 
-![DC transfer](plots/dc_transfer.png)
+![DC transfer, 1 Mohm](plots/dc_transfer_1m.png)
+
+![DC transfer, 10 Mohm](plots/dc_transfer_10m.png)
 
 ![Frequency response](plots/frequency_response.png)
 

@@ -205,3 +205,23 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: a first run of the logic bench reported "the RANGE pulse spanned a clock edge" for pulses that lay between edges.
 - Cause: the pulse task read the bench's edge counter right after waiting for a rising edge, in the same time step as the increment, so it read the count before or after the increment depending on process order.
 - Fix: the counter is read after the pulse's start delay, away from any edge. The bench's other reads of the edge counter are made 1 ns or more after an edge.
+
+## Control block silent in d_cosim
+- Seen: a first top level ran the control block through a wrapper with one input vector and one output vector. In a small deck of bridges and sources the wrapper's outputs stayed at 0 for 6 ms, while a pass-through module in the same wrapper form followed its inputs, and a counter with its clock taken from a bit of the input vector also stayed at 0.
+- Cause: not found. Clocked logic whose clock was one bit of a vector port never ran under ngspice's Icarus interface, and the same counter with scalar ports did.
+- Fix: the top level instantiates `boomr_range_ctrl` itself, with its scalar ports, and the ngspice instance groups them as one input vector and one output vector. Icarus takes the timescale from a one-line file that the Makefile writes ahead of the RTL.
+
+## Function bench on the top level took over 15 minutes
+- Seen: the function bench on the top level, with a 1 MHz pulse clock of 5 ns edges, had not finished after 15 minutes of CPU at tt, where the bench on the channel alone took 67 s (5394 time points).
+- Cause: ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, and every corner of the pulse clock is a breakpoint after which the step restarts at a tenth of the distance to the next one. A small deck of the clock, the bridges and the block took 29 time points a clock period.
+- Fix: `set xtrtol=7` keeps the other benches' trtol, the clock is a sine through its source impedance, and the range timeline is shortened to 7.35 ms with each reading 150 us or more after its input step.
+
+## Clock periods lost between time points
+- Seen: with trtol back at 7 and no step limit, the function bench finished in 115 s but READY never rose, and the selects never moved. The bridge's clock had gaps of 0.3 to 0.8 us between its edges.
+- Cause: the bridge samples its input only at the analog time points, and the channel's slow nodes let the step grow past half a clock period.
+- Fix: the transient's step limit is 0.25 us, so each half period holds at least two time points.
+
+## A kit buffer on the clock tripled the Newton iterations
+- Seen: with the 0.25 us step limit, 0.4 ms of the function bench took 52 s with 9.5 Newton iterations a time point, against 2.5 in the channel bench.
+- Cause: the top level's input buffer on CLK switched at every clock edge inside one step of the whole circuit, so Newton had to follow a full swing of that cell at each edge.
+- Fix: CLK enters the bridge directly, with its source impedance and a pin capacitance in the bench. RST_N and RANGE keep their kit buffers, since they switch a few times a run.
