@@ -328,19 +328,19 @@ test function-error-swapped {readings in the wrong order are 200%} -body {
 } -result 1
 
 test ready-check-in-window {READY inside every window passes} -body {
-    ready_check 2108.6 6152.5 9552.5
+    ready_check 2102 4552 6952
 } -result {}
 
 test ready-check-late {READY after the first reading of 1 Mohm fails} -body {
-    ready_check 2108.6 6352.5 9552.5
-} -returnCodes error -match glob -result {*ready1 at 6352.5 us*}
+    ready_check 2102 4652 6952
+} -returnCodes error -match glob -result {*ready1 at 4652 us*}
 
 test ready-check-early {READY before the change back fails} -body {
-    ready_check 2108.6 6152.5 7400
-} -returnCodes error -match glob -result {*ready_back at 7400 us*}
+    ready_check 2102 4552 4800
+} -returnCodes error -match glob -result {*ready_back at 4800 us*}
 
 test ready-check-swapped {the first two times swapped fail} -body {
-    ready_check 6152.5 2108.6 9552.5
+    ready_check 4552 2102 6952
 } -returnCodes error -match glob -result {*ready10*}
 
 test function-figures {the worst error is printed from a run log} -body {
@@ -348,7 +348,7 @@ test function-figures {the worst error is printed from a run log} -body {
 } -output "err_pct = 2.5\n"
 
 test function-missing-back {a log without the readings after the change back fails} -setup {
-    set path [makeFile "out10_lo_v = 0.45\nout10_hi_v = 0.85\nout1_lo_v = 0.45\nout1_hi_v = 0.85\nready10 = 2108\nready1 = 6152\nready_back = 9552\n" function_short.log]
+    set path [makeFile "out10_lo_v = 0.45\nout10_hi_v = 0.85\nout1_lo_v = 0.45\nout1_hi_v = 0.85\nready10 = 2102\nready1 = 4552\nready_back = 6952\n" function_short.log]
 } -body {
     function_figures $path
 } -cleanup {

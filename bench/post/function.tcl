@@ -16,7 +16,7 @@ proc function_error {out10_lo out10_hi out1_lo out1_hi back10_lo back10_hi} {
 # READY must rise after each RANGE edge and before the first reading of that
 # range, so that every reading is one that a host would take. Times in us.
 proc ready_check {ready10 ready1 ready_back} {
-    set windows [list ready10 $ready10 0 2900 ready1 $ready1 4100 6300 ready_back $ready_back 7500 9700]
+    set windows [list ready10 $ready10 0 2150 ready1 $ready1 2500 4600 ready_back $ready_back 4900 7050]
     foreach {name time after before} $windows {
         if {!($time > $after && $time < $before)} {
             error "function: $name at $time us, outside $after to $before us"

@@ -69,7 +69,7 @@ The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown o
 
 ## Top level
 
-`spice/boomr.spice` is the whole circuit: the channel and the control block. The block runs inside ngspice through d_cosim and Icarus, compiled by `make cosim` into `build/cosim/boomr_range_ctrl.vvp`. Its selects and READY leave the bridges through kit buffers (sky130_fd_sc_hd buf_2), so every edge that reaches the channel comes from a kit cell, and RST_N and RANGE enter through kit buffers (buf_1).
+`spice/boomr.spice` is the whole circuit: the channel and the control block. The block runs inside ngspice through d_cosim and Icarus, compiled by `make cosim` into `build/cosim/boomr_range_ctrl.vvp`. Its selects and READY leave the bridges through kit buffers (sky130_fd_sc_hd buf_2), so every edge that reaches the channel comes from a kit cell, and RST_N and RANGE enter through kit buffers (buf_1). CLK is a logic node.
 
 | pin | direction | function |
 |---|---|---|
@@ -82,7 +82,7 @@ The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown o
 | RST_N | in | reset, active low, selects 10 Mohm |
 | READY | out | OUT is valid on the range that RANGE asks for |
 
-The function bench runs the top level from a 1 us supply ramp with reset held for 50 us. It reads OUT at two inputs on 10 Mohm after READY, changes RANGE to 1 Mohm, reads two inputs after READY rises again, changes back and reads again. The post script fails the run when READY does not rise between a change and the first reading of the new range. The clock is a sine through 1 kOhm, which the bridge squares, because a pulse source's breakpoints multiplied the run's time steps (see `doc/failures.md`).
+The function bench runs the top level from a 1 us supply ramp with reset held for 50 us. It reads OUT at two inputs on 10 Mohm after READY, changes RANGE to 1 Mohm, reads two inputs after READY rises again, changes back and reads again. The post script fails the run when READY does not rise between a change and the first reading of the new range. The clock is not fed through a source impedance with real edges, as the benches' other inputs are. It is a logic source (d_osc, 1 ns edges) at the block's clock node, because an analog clock through a bridge cut back the whole circuit's time step at every edge and the run took over 15 minutes a corner (see `doc/failures.md`). The clock reaches only the control block, whose timing is judged by the flow. The photocurrent steps 100 us after each RANGE edge, since a rejected time point after the block has moved a select stops the Icarus interface.
 
 ## Layout of the chain
 

@@ -18,7 +18,7 @@ The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN,
 | RST_N | digital input | asynchronous reset, active low, selects 10 Mohm |
 | READY | digital output | high while OUT is valid on the range that RANGE asks for |
 
-The top level is `spice/boomr.spice`. The control block is `rtl/boomr_range_ctrl.sv`, which the top level runs in ngspice through d_cosim and Icarus. Its digital pins pass through kit buffers (sky130_fd_sc_hd buf_1 at the inputs, buf_2 at SEL1M_C, SEL1M_R and READY).
+The top level is `spice/boomr.spice`. The control block is `rtl/boomr_range_ctrl.sv`, which the top level runs in ngspice through d_cosim and Icarus. RST_N and RANGE enter through kit buffers (sky130_fd_sc_hd buf_1), and SEL1M_C, SEL1M_R and READY leave through buf_2. In simulation CLK is a logic node driven by a logic clock source.
 
 ## Range change
 

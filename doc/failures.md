@@ -212,16 +212,11 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Fix: the top level instantiates `boomr_range_ctrl` itself, with its scalar ports, and the ngspice instance groups them as one input vector and one output vector. Icarus takes the timescale from a one-line file that the Makefile writes ahead of the RTL.
 
 ## Function bench on the top level took over 15 minutes
-- Seen: the function bench on the top level, with a 1 MHz pulse clock of 5 ns edges, had not finished after 15 minutes of CPU at tt, where the bench on the channel alone took 67 s (5394 time points).
-- Cause: ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, and every corner of the pulse clock is a breakpoint after which the step restarts at a tenth of the distance to the next one. A small deck of the clock, the bridges and the block took 29 time points a clock period.
-- Fix: `set xtrtol=7` keeps the other benches' trtol, the clock is a sine through its source impedance, and the range timeline is shortened to 7.35 ms with each reading 150 us or more after its input step.
+- Seen: the function bench on the top level, with a 1 MHz pulse clock of 5 ns edges through a bridge, had not finished after 15 minutes of CPU at tt, where the bench on the channel alone took 67 s (5394 time points). A sine clock with a 0.25 us step limit still took 171 s for 0.8 ms, with 3041 of 7974 time points rejected.
+- Cause: ngspice lowers trtol from 7 to 1 for the whole circuit once an XSPICE device is present, every corner of a pulse source is a breakpoint, and every clock edge that a bridge finds between two time points cuts back the step of the whole circuit. A small deck of the clock, the bridges and the block took 30 time points and 2 rejected steps a clock period. Without a step limit the bridge missed clock periods, and READY never rose.
+- Fix: `set xtrtol=7` keeps the other benches' trtol, and the clock is a logic source (d_osc) at the block's clock node, so clock edges are events that the channel's time steps do not see. The run takes 58 s at tt. RST_N and RANGE still come through their source impedance and kit buffers.
 
-## Clock periods lost between time points
-- Seen: with trtol back at 7 and no step limit, the function bench finished in 115 s but READY never rose, and the selects never moved. The bridge's clock had gaps of 0.3 to 0.8 us between its edges.
-- Cause: the bridge samples its input only at the analog time points, and the channel's slow nodes let the step grow past half a clock period.
-- Fix: the transient's step limit is 0.25 us, so each half period holds at least two time points.
-
-## A kit buffer on the clock tripled the Newton iterations
-- Seen: with the 0.25 us step limit, 0.4 ms of the function bench took 52 s with 9.5 Newton iterations a time point, against 2.5 in the channel bench.
-- Cause: the top level's input buffer on CLK switched at every clock edge inside one step of the whole circuit, so Newton had to follow a full swing of that cell at each edge.
-- Fix: CLK enters the bridge directly, with its source impedance and a pin capacitance in the bench. RST_N and RANGE keep their kit buffers, since they switch a few times a run.
+## Time reversal in the Icarus interface
+- Seen: the function bench with the logic clock printed six "time reversal in Icarus Shim VPI" errors 2.5 us after RANGE fell at 4.9 ms, which voids the run, although its readings were right.
+- Cause: the photocurrent stepped 1 us after the RANGE edge. Its transient rejected the time point at which the control block had already moved SEL1M_R, and Icarus cannot go back in time.
+- Fix: the photocurrent steps 100 us after each RANGE edge, clear of the select moves.
