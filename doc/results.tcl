@@ -98,7 +98,15 @@ foreach row $rows {
     }
     set bench [lindex [split [dict get $row figure] .] 0]
     set netlist "none"
-    if {[dict exists $netlists $name]} {set netlist $run_netlist}
+    if {[dict exists $netlists $name]} {
+        switch -- $bench {
+            logic {set netlist "control block RTL with the model, in Icarus"}
+            flow {set netlist "control block routed by the stock flow"}
+            model {set netlist "model against $run_netlist"}
+            function {set netlist "top level with the control block in Icarus, $run_netlist"}
+            default {set netlist $run_netlist}
+        }
+    }
     append table "| $name | [string trim $limit] | [join $cells { | }] | $bench | $netlist | $commit |\n"
 }
 
