@@ -107,10 +107,8 @@ proc model_figures {folder header netlist corner} {
     set check [file join $folder check.log]
     set check1 [measure::log_value $check tz1_mohm]
     set check10 [measure::log_value $check tz10_mohm]
-    set error1 [expr {abs($model1 / $check1 - 1.0) * 100.0}]
-    set error10 [expr {abs($model10 / $check10 - 1.0) * 100.0}]
 
-    set figures [list tz_err_pct [expr {max($error1, $error10)}] \
+    set figures [list tz_err_pct [modelfit::agreement $model1 $check1 $model10 $check10] \
         tz1_mohm $model1 tz10_mohm $model10 tz1_check_mohm $check1 tz10_check_mohm $check10 \
         vos_mv [expr {[dict get $values VOS_V] * 1e3}] \
         bw1_khz [expr {[dict get $values BW1_HZ] / 1e3}] bw10_khz [expr {[dict get $values BW10_HZ] / 1e3}] \

@@ -138,6 +138,19 @@ proc modelfit::rail_current {fit y0 rail {steps 400}} {
     error [format "modelfit: the fitted transfer stays below the top rail up to %.4g A" $top]
 }
 
+# Worse of the two ranges' errors of the model's transimpedance against the
+# transistors, in percent.
+proc modelfit::agreement {model1 check1 model10 check10} {
+    foreach value [list $check1 $check10] {
+        if {$value <= 0.0} {
+            error "modelfit: a transistor transimpedance of $value cannot be compared"
+        }
+    }
+    set error1 [expr {abs($model1 / $check1 - 1.0) * 100.0}]
+    set error10 [expr {abs($model10 / $check10 - 1.0) * 100.0}]
+    return [expr {max($error1, $error10)}]
+}
+
 # PARAMETER FILE
 # A parameter override list for boomr_model, which the testbenches include.
 proc modelfit::params_text {values comment} {
