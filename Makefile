@@ -8,7 +8,7 @@ CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all netlists layout png test check signoff sim crossings mismatch clean
+.PHONY: all netlists layout png test check signoff sim crossings mismatch linearity clean
 
 all: netlists layout
 	signoff sim $(CONFIG) function --corner tt
@@ -71,6 +71,20 @@ mismatch: netlists layout
 		echo $$? > build/mismatch/$$corner.status; \
 	done
 	tclsh doc/crossings.tcl mismatch
+
+# Linearity records on the model, outside CI. The model bench fits the model at
+# each sign-off corner and the thd bench gives the transistors' figure beside
+# it; the document is written from both runs, failed runs included.
+linearity: netlists layout
+	@rm -rf build/linearity
+	@mkdir -p build/linearity
+	@for corner in $$(tclsh model/linearity.tcl corners); do \
+		echo "linearity: $$corner"; \
+		signoff sim $(CONFIG) model thd --corner $$corner --samples 0 -j $(JOBS) \
+			--out build/linearity/$$corner > build/linearity/$$corner.log 2>&1; \
+		echo $$? > build/linearity/$$corner.status; \
+	done
+	tclsh model/linearity.tcl document
 
 clean:
 	rm -rf build

@@ -39,16 +39,13 @@ proc fit_parameters {folder corner} {
     set bottom 10.0
     foreach range {1 10} first {0 8} {
         lassign [ramp_columns $rows $first] times currents outs ins vrefs
-        if {[lindex $currents 0] != 0.0} {
-            error "fit: the ramp of the $range Mohm range does not start at zero current"
-        }
         if {[lindex $currents end] >= 0.0} {
             error "fit: the ramp of the $range Mohm range ends before its reverse current"
         }
         set y0 [lindex $outs 0]
         set vref [lindex $vrefs 0]
 
-        lassign [modelfit::held_points $times $currents $outs $ins $vrefs] xs ys
+        lassign [modelfit::held_points $times $currents $outs $ins] xs ys
         set fit [modelfit::transfer_fit $xs $ys $y0]
         dict set fits $range $fit
         dict set values TZ${range}_OHM [dict get $fit tz]
@@ -58,7 +55,7 @@ proc fit_parameters {folder corner} {
         lappend figures tz${range}_zero_mohm [expr {[dict get $fit tz] / 1e6}]
         lappend figures fit${range}_rms_mv [expr {[dict get $fit rms] * 1e3}]
         lappend figures fit${range}_top_na [expr {[dict get $fit top] * 1e9}]
-        lappend figures vos${range}_mv [expr {($y0 - $vref) * 1e3}]
+        lappend figures vos_mv [expr {($y0 - $vref) * 1e3}]
         if {$range == 10} {
             dict set values VREF_V $vref
             dict set values VOS_V [expr {$y0 - $vref}]
@@ -110,7 +107,6 @@ proc model_figures {folder header netlist corner} {
 
     set figures [list tz_err_pct [modelfit::agreement $model1 $check1 $model10 $check10] \
         tz1_mohm $model1 tz10_mohm $model10 tz1_check_mohm $check1 tz10_check_mohm $check10 \
-        vos_mv [expr {[dict get $values VOS_V] * 1e3}] \
         bw1_khz [expr {[dict get $values BW1_HZ] / 1e3}] bw10_khz [expr {[dict get $values BW10_HZ] / 1e3}] \
         vout_min_v [dict get $values VOUT_MIN_V] vout_max_v [dict get $values VOUT_MAX_V]]
     foreach range {1 10} {

@@ -41,21 +41,26 @@ proc modelfit::polyfit_origin {xs ys order} {
 }
 
 # TRANSFER POINTS
-# Points of a ramp where the loop holds IN within tolerance of VREF and has
-# done so for settle seconds, at zero or positive current. The rail and the
-# recovery from it are left out that way.
-proc modelfit::held_points {times currents outs ins vrefs {tolerance 0.5e-3} {settle 100e-6}} {
+# Points of a ramp where the loop holds IN within tolerance of where it sat at
+# the ramp's first point, zero current, and has done so for settle seconds, at
+# zero or positive current. The rail and the recovery from it are left out that
+# way. IN is not compared with VREF, because the op-amp's offset moves it.
+proc modelfit::held_points {times currents outs ins {tolerance 0.5e-3} {settle 100e-6}} {
     set count [llength $times]
-    foreach list [list $currents $outs $ins $vrefs] {
+    foreach list [list $currents $outs $ins] {
         if {[llength $list] != $count} {
             error "modelfit: the ramp's columns differ in length"
         }
     }
+    if {$count == 0 || [lindex $currents 0] != 0.0} {
+        error "modelfit: the ramp does not start at zero current"
+    }
+    set balance [lindex $ins 0]
     set xs {}
     set ys {}
     set lost ""
-    foreach t $times x $currents y $outs in $ins vref $vrefs {
-        if {abs($in - $vref) > $tolerance} {
+    foreach t $times x $currents y $outs in $ins {
+        if {abs($in - $balance) > $tolerance} {
             set lost $t
             continue
         }

@@ -58,18 +58,21 @@ test transfer-fit-no-current {a ramp without positive current fails} -body {
 } -returnCodes error -match glob -result {*no positive current*}
 
 # HELD POINTS
-test held-points {points off VREF, their settling time and reverse current are left out} -body {
+test held-points {points off IN's balance, their settling time and reverse current are left out} -body {
     set times    {0 1e-4 2e-4 3e-4 4e-4 4.5e-4 5e-4 6e-4 7e-4}
     set currents {0 1e-9 2e-9 3e-9 4e-9 4.5e-9 5e-9 -1e-9 6e-9}
     set outs     {0.40 0.41 0.42 0.43 0.44 0.445 0.45 0.39 0.46}
-    set ins      {0.4 0.4 0.4 0.39 0.4 0.4 0.4 0.4 0.4}
-    set vrefs    {0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4 0.4}
-    modelfit::held_points $times $currents $outs $ins $vrefs
+    set ins      {0.393 0.393 0.393 0.383 0.393 0.393 0.393 0.393 0.3934}
+    modelfit::held_points $times $currents $outs $ins
 } -result {{0 1e-9 2e-9 4e-9 4.5e-9 5e-9 6e-9} {0.40 0.41 0.42 0.44 0.445 0.45 0.46}}
 
 test held-points-ragged {columns of unequal length fail} -body {
-    modelfit::held_points {0 1} {0 1} {0 1} {0 1} {0}
+    modelfit::held_points {0 1} {0 1} {0 1} {0}
 } -returnCodes error -match glob -result {*differ in length*}
+
+test held-points-start {a ramp that does not start at zero current fails} -body {
+    modelfit::held_points {0 1} {1e-9 2e-9} {0.4 0.5} {0.4 0.4}
+} -returnCodes error -match glob -result {*does not start at zero current*}
 
 # RAIL
 test rail-current {a linear range reaches the rail at its swing over its transimpedance} -body {
