@@ -78,6 +78,7 @@ mismatch: netlists layout
 linearity: netlists layout
 	@rm -rf build/linearity
 	@mkdir -p build/linearity
+	@tclsh model/linearity.tcl commit > build/linearity/commit.txt
 	@for corner in $$(tclsh model/linearity.tcl corners); do \
 		echo "linearity: $$corner"; \
 		signoff sim $(CONFIG) model thd --corner $$corner --samples 0 -j $(JOBS) \

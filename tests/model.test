@@ -4,6 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root model modelfit.tcl]
+source [file join $root model linearity.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -190,5 +191,33 @@ test deck-text {header and cells follow the title, and project paths become abso
     set text [modelfit::deck_text [file join $cases model_deck.spice] /run/header.spice /run/cells.spice /project]
     lrange [split $text \n] 0 4
 } -result {{* Title of a model deck} {.include /run/header.spice} {.include /run/cells.spice} {.include /project/spice/boomr_channel.spice} {.include /absolute/harness.spice}}
+
+# LINEARITY RECORDS
+test rail-crossing {the crossing is interpolated between the points around it} -body {
+    rail_crossing {0 1 2 3} {0.4 0.9 1.4 1.8} 1.15
+} -result 1.5
+
+test rail-crossing-first {a sweep that starts above the level crosses at its first point} -body {
+    rail_crossing {2 3} {1.85 1.9} 1.79
+} -result 2
+
+test rail-crossing-never {a sweep that stays below the level fails} -body {
+    rail_crossing {0 1 2} {0.4 0.9 1.4} 1.79
+} -returnCodes error -match glob -result {*never comes within*}
+
+test transistor-ramp {each range reads its own columns, up to the ramp's peak} -body {
+    set folder [file join $cases linearity_sweep]
+    lassign [transistor_ramp $folder 1] x1 y1 held1
+    lassign [transistor_ramp $folder 10] x10 y10 held10
+    list $x1 $y1 $x10 $y10 [lindex $held10 0]
+} -result {{0.0 1e-8 2e-8 3e-8} {0.4 0.5 0.6 0.7} {0.0 1e-9 2e-9 3e-9} {0.41 0.51 0.61 0.71} {0.0 1e-9 2e-9 3e-9 2e-9 1e-9}}
+
+test console-rows {missed and unmeasured rows are told apart, met rows left out} -body {
+    console_rows [file join $cases linearity_console.log]
+} -result {thd10 model}
+
+test console-rows-missing {a missing console log fails} -body {
+    console_rows [file join $cases no_such_file.log]
+} -returnCodes error -match glob -result {*cannot read*}
 
 cleanupTests

@@ -47,6 +47,41 @@ SEL1M high selects 1 Mohm. Until the control block exists, every bench drives SE
 
 `signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and two benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The planted layout fault leaves out the deep n-well under each element's Mn and MnB.
 
+## Model
+
+`model/boomr_model.sv` is a real-number SystemVerilog model of the channel, used by logic benches and for records too long for the transistors. OUT is the reference plus the offset plus a seventh-order polynomial of the ideal swing, clipped at the swing limits and followed by one pole:
+
+    OUT = VREF_V + VOS_V + s + K2 s^2 + ... + K7 s^7,   s = TZ iin,   VOUT_MIN_V <= OUT <= VOUT_MAX_V
+
+The pole's time constant is TZ times the feedback capacitance taken from each range's bandwidth. sel1m_r picks TZ and the K terms and sel1m_c picks the capacitance, so selects that are out of step during a range change give the 10 Mohm resistor with the 1 Mohm capacitor.
+
+| port | type | function |
+|---|---|---|
+| `iin` | input real | photocurrent drawn from IN (A), positive moves OUT above VREF |
+| `sel1m_c` | input logic | the 1 Mohm range's capacitor |
+| `sel1m_r` | input logic | the 1 Mohm range's bias current |
+| `vout` | output real | OUT (V) |
+
+| parameter | default | unit | fitted from |
+|---|---|---|---|
+| VREF_V | 0.4 | V | VREF at the start of the ramp |
+| TZ1_OHM, TZ10_OHM | 1e6, 1e7 | ohm | linear term of each range's ramp, the transimpedance at zero input |
+| K2_1 to K7_1, K2_10 to K7_10 | 0 | 1/V to 1/V^6 | the other terms of the same fit |
+| VOS_V | 0 | V | OUT less VREF at zero input, 10 Mohm range |
+| BW1_HZ, BW10_HZ | 200e3, 20e3 | Hz | -3 dB bandwidth of an ac run at 250 nA and 25 nA |
+| VOUT_MIN_V, VOUT_MAX_V | 0.05, 1.70 | V | lowest and highest OUT of both ramps |
+| STEP_NS | 50 | ns | not fitted, the update interval of the pole |
+
+The defaults are the nominal channel. The model bench, the command `tclsh model/fit.tcl` in `signoff/boomr.toml`, fits the parameters at every corner:
+
+- Its sweep deck (`model/sweep.spice`) ramps the photocurrent from zero to 3 uA on 1 Mohm and 300 nA on 10 Mohm and back, 10 ms each way, then reverses it briefly for the bottom rail, and runs an ac analysis at the middle input. A dc sweep of the channel pair falls back to gmin stepping at every point, so the transfer comes from the ramp.
+- The fit takes the points where the loop holds IN within 0.5 mV of its level at zero input, at least 100 us after any departure, in both directions. The ramp lags by about 0.3 nA on 10 Mohm, and the two directions cancel it. A fitted transfer that turns down before the top rail stops the bench.
+- The parameters go to the override list `boomr_model_fit.svh` in the run folder. Icarus then settles the model at the specification's currents (`model/check_tb.sv`), and the bench prints tz_err_pct against a separate transistor run at those currents (`model/check.spice`).
+
+The bench takes about two minutes of CPU at each corner, most of it in the three operating points of the channel pair, which take about 20 s each. Our own row offset_systematic holds the offset at zero input (vos_mv, both ranges) within 1 mV, because the offset row judges only the spread under mismatch. The planted fault `tests/faults/unmatched_degeneration.patch` draws the op-amp's RS4 13 um long instead of 11 um, which moves vos_mv to between -6.4 and -8.7 mV.
+
+`make linearity` runs the model and thd benches at each sign-off corner outside CI and writes `doc/linearity.md`: the fitted parameters, the DC transimpedance against the transistors, THD against amplitude on both ranges, the model's THD at the specification's point beside the thd bench's, and the transfer to the rails. The curves and sweeps go to `build/linearity/`. `tclsh model/linearity.tcl document` rewrites the document from those runs.
+
 ## Results
 
 All figures below come from one `signoff run signoff/boomr.toml`, whose commit the last column names, with boomr_mepr simulated as its Magic extraction inside the closed loop and the other cells as schematics. A cell gives the figure at that corner, or its range where the bench prints several (the low, middle and high input of a range, or both ranges). The corners are tt (1.8 V, 27 C), slow_cold (ss, 1.62 V, 0 C, high R and C) and fast_hot (ff, 1.98 V, 70 C, low R and C). The mismatch rows are at tt over 30 fixed-seed samples. The rows after tempco are the project's own. The table is written by `tclsh doc/results.tcl` after a sign-off run. The drawn chain's own rows (chain_ratio and junction_well) come from `signoff run signoff/boomr_mepr.toml` and are given below the table.
@@ -90,7 +125,7 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
 
-Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the model, the control block and its flow, the top level, the datasheet, and the planted faults of the model and the logic. Two planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain) and an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the parts not built yet: the control block and its flow, the top level, the datasheet, and the planted fault of the logic. Three planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row), and an op-amp degeneration resistor drawn 13 um long instead of 11 um (caught by our own row offset_systematic from the model bench). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, and the failures met on the way in `doc/failures.md`.
 
 ## Use
 
@@ -103,6 +138,7 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | `make png` | redraws `doc/boomr_mepr.png` from the layout with KLayout |
 | `make crossings` | runs the block and channel benches at sf, fs, slow_hot, fast_cold and the two opposite passive corners, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the 30 fixed-seed mismatch samples of the dc and offset benches at slow_cold and fast_hot, outside CI, and writes `doc/mismatch.md` |
+| `make linearity` | fits the model at tt, slow_cold and fast_hot, runs the thd bench beside it and the linearity records on the model, outside CI, and writes `doc/linearity.md` |
 
 The project needs these tools on the PATH: xschem, ngspice, magic, tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, and KLayout for the picture only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 
@@ -126,6 +162,7 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 | noise | in_fa at 10 kHz from `.noise` |
 | tempco | tc_ppm from 0 to 70 C on both ranges |
 | ota | startup_ok and the op-amp's own figures; the row ota_startup reads it |
+| model | tz_err_pct, the model's tz1_mohm and tz10_mohm against the transistors' tz1_check_mohm and tz10_check_mohm, vos_mv on both ranges, bw1_khz, bw10_khz, vout_min_v, vout_max_v, k2_1 to k7_10, and the fit's own figures (tz1_zero_mohm, fit1_rms_mv, fit1_top_na and rail1_na, the same for 10 Mohm) |
 | chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
 | window, element, mepr, ptat | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |

@@ -180,3 +180,28 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: in a CI run beside the crossings and mismatch targets, ngspice stopped with exit code -9 on the ac bench at slow_cold and the loop bench at fast_hot, and the kernel's log named the out-of-memory killer. The planted fault then read pm1 as failing without the fault.
 - Cause: an ac or loop run holds six channels with the extracted chain, up to 2.9 GB each even with only the written nodes saved, and eight sign-off runs beside four corner runs outran the machine's 24 GB.
 - Fix: the ac and loop benches save only the nodes they write, and make check runs sign-off six runs at a time. The corner targets are run apart from CI.
+
+## DC sweep of the model's channel pair
+- Seen: the model's first sweep deck, a `.dc` of the photocurrent in 5 nA steps on two channels, took about a minute a point at tt. Each point failed Newton iteration from the previous one and dynamic gmin stepping, and ended in true gmin or source stepping. One operating point of the pair takes 17 to 25 s (about 2500 iterations of dynamic gmin stepping), and itl1 = 5000 did not let Newton converge from zero.
+- Cause: the one in "DC sweep of the channel deck is slow". Newton iteration does not converge from a nearby point.
+- Fix: the model bench takes the transfer from a 21 ms ramp in tran with 100 us steps (about 40 s), and runs three operating points in all.
+
+## Ramp too fast for the 10 Mohm range
+- Seen: with the ramp up and down in 2.2 ms each (diagnosis runs of the sweep deck, not kept), the rising and falling branches of OUT on 10 Mohm lay up to 16 mV apart, and the fitted 10 Mohm slope from 5 to 45 nA moved by 1.4 % between polynomial orders at tt.
+- Cause: OUT lags the photocurrent by the loop's time constant, about 9 us on 10 Mohm, which is 1.6 nA at 180 nA/ms.
+- Fix: 10 ms each way (30 nA/ms on 10 Mohm), with both directions in the fit, so the lag of about 0.3 nA cancels. The fit residual on 10 Mohm is 1.5 to 2.9 mV rms.
+
+## Recovery from the rails in the ramp
+- Seen: at slow_cold, 3 uA on 1 Mohm took IN to -0.5 V, and OUT overshot by several mV when the loop took hold again on the falling branch. A ramp that began with a reverse current (diagnosis run at tt) left the 10 Mohm range at the bottom rail until the photocurrent had risen to about 28 nA, while IN sat near 2 V.
+- Cause: once OUT is at a rail, the photocurrent charges IN's 10 pF away from VREF, and the loop holds again only after IN has come back.
+- Fix: the ramp reverses the current only at its end, for the bottom rail, and the fit keeps a point only where IN has stayed within 0.5 mV of its level at zero input for 100 us.
+
+## Fit points judged against VREF
+- Seen: with the planted fault in RS4 applied to a copy, the model bench stopped at tt with "the ramp has no positive current" instead of printing the offset.
+- Cause: the fit kept a point only where IN sat within 0.5 mV of VREF, and the op-amp's offset of -7 mV moved IN by as much. A mismatch sample with more than 0.5 mV of offset would have stopped the bench the same way.
+- Fix: IN is compared with its own level at zero input (test held-points). The faulty copy then gives vos_mv of -7.3, -6.4 and -8.7 mV at tt, slow_cold and fast_hot, and tz_err_pct of 0.16 to 0.30 % (model bench, extracted chain).
+
+## Polynomial order of the model
+- Seen: fits of the final ramp at each order (diagnosis runs): a cubic put the model's DC transimpedance 3.4 % above the transistors' on 1 Mohm at slow_cold, over the model row's 3 %, and gave a static THD of 2.6 % on 10 Mohm at tt against 3.18 % from the thd bench. The fifth order left errors up to 1.05 %.
+- Cause: the transfer bends most within the first 50 nA on 10 Mohm (slope 12.2 Mohm at zero input against 9.7 Mohm from 5 to 45 nA at tt), where the starved input elements set R_T, and the same polynomial has to follow the compression towards the top rail.
+- Fix: the seventh order (K2 to K7 on each range). The model bench gives tz_err_pct of 0.20 % at tt, 0.28 % at slow_cold and 0.24 % at fast_hot.
