@@ -78,7 +78,9 @@ The defaults are the nominal channel. The model bench, the command `tclsh model/
 - The fit takes the points where the loop holds IN within 0.5 mV of its level at zero input, at least 100 us after any departure, in both directions. The ramp lags by about 0.3 nA on 10 Mohm, and the two directions cancel it. A fitted transfer that turns down before the top rail stops the bench.
 - The parameters go to the override list `boomr_model_fit.svh` in the run folder. Icarus then settles the model at the specification's currents (`model/check_tb.sv`), and the bench prints tz_err_pct against a separate transistor run at those currents (`model/check.spice`).
 
-The bench takes about two minutes of CPU at each corner, most of it in the three operating points of the channel pair, which take about 20 s each. Our own row offset_systematic holds the offset at zero input (vos_mv, both ranges) within 1 mV, because the offset row judges only the spread under mismatch. The planted fault `tests/faults/unmatched_degeneration.patch` draws the op-amp's RS4 13 um long instead of 11 um, which moves vos_mv to between -6.4 and -8.7 mV.
+The bench takes about two minutes of CPU at each corner, most of it in the three operating points of the channel pair, which take about 20 s each. Our own row offset_systematic holds the offset at zero input (vos_mv, both ranges) within 1 mV, because the offset row judges only the spread under mismatch. The planted fault `tests/faults/unmatched_degeneration.patch` draws the op-amp's RS4 13 um long instead of 11 um, which moves vos_mv to between -6.2 and -8.7 mV at the three corners.
+
+In the runs of `make linearity` at 2b08b41 (model bench, boomr_mepr extracted and the rest schematic) the model's DC transimpedance lies within 0.20 % of the transistors' at tt, 0.27 % at slow_cold and 0.23 % at fast_hot. Its THD at the THD row's drive is 3.30, 3.94 and 2.89 % against 3.18, 3.67 and 3.20 % from the thd bench on the transistors.
 
 `make linearity` runs the model and thd benches at each sign-off corner outside CI and writes `doc/linearity.md`: the fitted parameters, the DC transimpedance against the transistors, THD against amplitude on both ranges, the model's THD at the specification's point beside the thd bench's, and the transfer to the rails. The curves and sweeps go to `build/linearity/`. `tclsh model/linearity.tcl document` rewrites the document from those runs.
 
