@@ -9,7 +9,7 @@ CONFIGS := signoff/boomr_mepr.toml signoff/boomr.toml
 CORNER ?= tt
 JOBS ?= 2
 
-.PHONY: all netlists layout cosim datasheet png test check signoff sim flow flow-png logic crossings mismatch clean
+.PHONY: all netlists layout cosim datasheet png test check signoff sim flow flow-png logic crossings mismatch linearity clean
 
 all: netlists layout cosim
 	signoff sim $(CONFIG) function --corner tt
@@ -41,7 +41,7 @@ layout:
 
 # Datasheet curves at typical on the extracted chain, and the model's THD
 # sweep, drawn with gnuplot into doc/plots.
-datasheet: netlists layout cosim
+datasheet: netlists layout cosim linearity
 	signoff sim $(CONFIG) curves --corner tt --samples 0 --out build/curves
 	tclsh doc/plots.tcl build/curves/spec/curves/tt build/linearity doc/plots
 
@@ -99,6 +99,21 @@ mismatch: netlists layout cosim
 		echo $$? > build/mismatch/$$corner.status; \
 	done
 	tclsh doc/crossings.tcl mismatch
+
+# Linearity records on the model, outside CI. The model bench fits the model at
+# each sign-off corner and the thd bench gives the transistors' figure beside
+# it; the document is written from both runs, failed runs included.
+linearity: netlists layout
+	@rm -rf build/linearity
+	@mkdir -p build/linearity
+	@tclsh model/linearity.tcl commit > build/linearity/commit.txt
+	@for corner in $$(tclsh model/linearity.tcl corners); do \
+		echo "linearity: $$corner"; \
+		signoff sim $(CONFIG) model thd --corner $$corner --samples 0 -j $(JOBS) \
+			--out build/linearity/$$corner > build/linearity/$$corner.log 2>&1; \
+		echo $$? > build/linearity/$$corner.status; \
+	done
+	tclsh model/linearity.tcl document
 
 clean:
 	rm -rf build

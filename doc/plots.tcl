@@ -26,7 +26,8 @@ proc data_file {dir name} {
 }
 
 # Each plot: file, title, x label, y label, log x, and its curves as
-# {data file} {x column} {y column} {key}. The DC transfer is a 20 ms ramp from
+# {data file} {x column} {y column} {key}, then the header lines to skip (one
+# for ngspice's wrdata, none for the model's tables). The DC transfer is a 20 ms ramp from
 # 1 ms on, so its time scale turns into the photocurrent.
 set plots [list \
     [list dc_transfer_1m.png "DC transfer, 1 Mohm (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
@@ -41,14 +42,15 @@ set plots [list \
     [list supply_rejection.png "Supply rejection, VDD ripple over OUT ripple (tt, extracted chain, curves bench)" "frequency (Hz)" "rejection (dB)" 1 \
         [list [data_file $curves_dir curves_psr.dat] 1 2 "1 Mohm at 250 nA" \
               [data_file $curves_dir curves_psr.dat] 1 3 "10 Mohm at 25 nA"]] \
-    [list thd_amplitude.png "THD at 1 kHz against amplitude (tt, model)" "input amplitude (nA)" "THD (%)" 0 \
-        [list [data_file $linearity_dir thd1.dat] 1 2 "1 Mohm" \
-              [data_file $linearity_dir thd10.dat] 1 2 "10 Mohm"]] \
+    [list thd_amplitude.png "THD at 1 kHz against amplitude (tt, model fitted to the extracted chain)" "input amplitude (% of the DC input)" "THD (%)" 0 \
+        [list [data_file $linearity_dir thd_tt_1.dat] {($2/$1*100)} 3 "1 Mohm, 250 nA DC" \
+              [data_file $linearity_dir thd_tt_10.dat] {($2/$1*100)} 3 "10 Mohm, 25 nA DC"] 0] \
 ]
 
 file mkdir $png_dir
 foreach plot $plots {
-    lassign $plot file title xlabel ylabel logx curves
+    lassign $plot file title xlabel ylabel logx curves skip
+    if {$skip eq ""} {set skip 1}
     set script "set terminal pngcairo size 640,400 font \"sans,9\"\n"
     append script "set output \"[file join $png_dir $file]\"\n"
     append script "set title \"$title\"\nset xlabel \"$xlabel\"\nset ylabel \"$ylabel\"\n"
@@ -56,7 +58,7 @@ foreach plot $plots {
     if {$logx} {append script "set logscale x\nset format x \"10^{%T}\"\n"}
     set items {}
     foreach {path x y key} $curves {
-        lappend items "\"$path\" skip 1 using $x:$y with lines lw 2 title \"$key\""
+        lappend items "\"$path\" skip $skip using $x:$y with lines lw 2 title \"$key\""
     }
     append script "plot [join $items {, }]\n"
     if {[catch {exec gnuplot << $script} message]} {

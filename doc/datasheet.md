@@ -27,12 +27,14 @@ A two-flop synchronizer takes RANGE. During a change the loop keeps the larger f
 | event | going to 1 Mohm | going to 10 Mohm |
 |---|---|---|
 | READY falls | when RANGE moves, before the next clock edge | when RANGE moves, before the next clock edge |
-| RANGE seen by the block | 2 clocks | 2 clocks |
-| first select | SEL1M_C rises | SEL1M_R falls |
-| second select | SEL1M_R rises 16 clocks later | SEL1M_C falls 2048 clocks later |
-| READY rises | 2048 clocks after the change, 2 ms at 1 MHz | 2048 clocks after the change |
+| RANGE sampled | first clock edge after the move | first clock edge after the move |
+| first select, 2 edges after sampling | SEL1M_C rises | SEL1M_R falls |
+| second select | SEL1M_R rises 16 clocks later | SEL1M_C falls after the settle count, 2048 clocks later |
+| READY rises | 2048 to 2052 clocks after sampling | 2048 to 2052 clocks after sampling |
 
-Reset selects 10 Mohm with READY low, and READY rises 2048 clocks after reset is released. A RANGE pulse that no clock edge samples starts no change, and a change that arrives during another one restarts the count from the selects as they are. The count covers the bias filter, which settles in about 0.9 ms after a change under current.
+In the function bench at the three corners (top level, 1 MHz clock), READY rose 2051.5 us after RANGE rose, 2052.5 us after RANGE fell and 2050.5 us after RST_N was released. The logic bench checks every count in the table. Reset selects 10 Mohm with READY low. RST_N clears the block at once and is released through a two-flop synchronizer. A RANGE pulse that no clock edge samples starts no change, and a change that arrives during another one restarts the count from the selects as they are.
+
+The count covers the bias filter, which settles in about 0.9 ms after a change under current.
 
 ## Electrical characteristics
 
@@ -53,7 +55,7 @@ The stretch rows (noise and tempco) are printed and gate nothing.
 
 ## Curves
 
-The plots are drawn by `make datasheet`, which runs the curves bench (`bench/curves.spice`) at tt on the extracted chain and the model's THD sweep, and then `tclsh doc/plots.tcl` with gnuplot.
+The plots are drawn by `make datasheet`. It runs `make linearity` (the model fitted at each corner and its THD sweep in Icarus, recorded in `doc/linearity.md`), the curves bench (`bench/curves.spice`) at tt on the extracted chain, and then `tclsh doc/plots.tcl`, which draws them with gnuplot. The THD plot comes from the model fitted at tt, and every other plot from the transistors with the extracted chain. The plots here were drawn from the curves bench at commit 42aa927 and the linearity run at commit 2b08b41, with the same circuit.
 
 ![DC transfer, 1 Mohm](plots/dc_transfer_1m.png)
 
