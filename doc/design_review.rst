@@ -482,3 +482,43 @@ The control block was checked by its logic bench and reset test in Icarus, by th
      - voided the function run
      - The photocurrent steps 100 us after each RANGE edge. A step of the channel that rejects a time point at a select move can still stop the run, and would show as a failed function run.
      - function bench
+
+Model
+-----
+
+The model bench fits the real-number model at each corner and compares it with a separate transistor run. The figures are from ``signoff sim signoff/boomr.toml model`` at each corner on the extracted chain.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - M1
+     - A ``.dc`` sweep of the model's two-channel deck took about a minute a point at tt, because every point fell back from Newton iteration to gmin or source stepping, so a full-swing sweep would cost about half an hour a corner.
+     - model bench too slow for CI
+     - The transfer comes from a 21 ms tran ramp, up and down in 10 ms each with 100 us steps, and the fit takes both directions so that the ramp's lag of about 0.3 nA on 10 Mohm cancels. The bench takes about two minutes of CPU a corner.
+     - model bench at tt, slow_cold and fast_hot
+   * - M2
+     - A cubic fit of the ramp put the model's DC transimpedance 3.4 % above the transistors' on 1 Mohm at slow_cold (diagnosis run), over the model row's 3 %. The transfer bends most at low current, where the starved input elements set R_T (10 Mohm slope 12.2 Mohm at zero input against 9.7 Mohm from 5 to 45 nA at tt).
+     - misses the row model
+     - Seventh-order polynomial, K2 to K7 on each range. tz_err_pct is 0.20 % at tt, 0.27 % at slow_cold and 0.23 % at fast_hot. A fitted transfer that turns down before the top rail stops the bench.
+     - row model; tests transfer-fit and rail-current-turns-down
+   * - M3
+     - An offset that every part shares passes the offset row, which judges the spread about the mean. An op-amp degeneration resistor RS4 drawn 13 um long against RS3's 11 um gives -6.2 to -8.7 mV at the three corners.
+     - systematic offset unguarded
+     - Our own row offset_systematic holds vos_mv from the model bench within 1 mV on both ranges at every corner (worst 0.43 mV, slow_cold), and the planted fault unmatched_degeneration draws RS4 at 13 um.
+     - row offset_systematic; fault unmatched_degeneration
+   * - M4
+     - The fit first kept ramp points where IN sat within 0.5 mV of VREF. The op-amp's offset moves IN by as much, so the faulty copy stopped the bench ("the ramp has no positive current") instead of being judged, as any mismatch sample beyond 0.5 mV would have.
+     - a crash in place of a catch
+     - IN is compared with its own level at zero input.
+     - test held-points; fault copy run
+   * - M5
+     - The model's THD at the THD row's drive differs from the thd bench by +3.7 %, +7.3 % and -9.7 % of its value at tt, slow_cold and fast_hot. The model's nonlinearity is static and its response has one pole.
+     - linearity records on the model are approximate
+     - Not fixed. The linearity records give the thd bench's figure beside the model's at each corner.
+     - make linearity
