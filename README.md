@@ -228,8 +228,10 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | `make crossings` | runs the block and channel benches at sf, fs, slow_hot, fast_cold and the two opposite passive corners, outside CI, and writes `doc/crossings.md` |
 | `make mismatch` | runs the 30 fixed-seed mismatch samples of the dc and offset benches at slow_cold and fast_hot, outside CI, and writes `doc/mismatch.md` |
 | `make linearity` | fits the model at tt, slow_cold and fast_hot, runs the thd bench beside it and the linearity records on the model, outside CI, and writes `doc/linearity.md` |
+| `make cosim` | compiles the control block for the top level's d_cosim instance into `build/cosim/` |
+| `make datasheet` | runs `make linearity` and the curves bench at tt, and draws the datasheet's plots into `doc/plots` with gnuplot (installed from the distribution's packages if missing) |
 
-The project needs these tools on the PATH: xschem, ngspice, magic, Icarus Verilog (iverilog and vvp), tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, openroad and yosys with OpenROAD-flow-scripts at `FLOW_HOME` for the control block, and KLayout for the pictures only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
+The project needs these tools on the PATH: xschem, ngspice, magic, Icarus Verilog (iverilog and vvp), tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, openroad and yosys with OpenROAD-flow-scripts at `FLOW_HOME` for the control block, KLayout for the pictures, and gnuplot for the datasheet's plots only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 
 ## Benches
 
@@ -252,8 +254,9 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 | tempco | tc_ppm from 0 to 70 C on both ranges |
 | ota | startup_ok and the op-amp's own figures; the row ota_startup reads it |
 | logic | failures, the control block's testbench and reset test in Icarus (a command bench with no corners) |
-
+| flow | violations, slack_slow_ns and slack_fast_ns of the control block after the stock flow, and each corner's setup and hold slack (a command bench with no corners) |
 | model | tz_err_pct, the model's tz1_mohm and tz10_mohm against the transistors' tz1_check_mohm and tz10_check_mohm, vos_mv on both ranges, bw1_khz, bw10_khz, vout_min_v, vout_max_v, k2_1 to k7_10, and the fit's own figures (tz1_zero_mohm, fit1_rms_mv, fit1_top_na and rail1_na, the same for 10 Mohm) |
 | chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
 | window, element, mepr, ptat | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |
+| curves | the datasheet's curves at tt, written with wrdata for `make datasheet`; no row reads it |
