@@ -78,15 +78,17 @@ Every figure below comes from one `signoff run signoff/boomr.toml` at the commit
 
 <!-- end of results -->
 
-Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause. They are:
+Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause and three recorded attempts. In the same run they are:
 
-- range_ratio at slow_cold, where the lift of Mpd's gate rests on VSS on 1 Mohm.
-- peak1 at slow_cold and 50 nA, from the starved elements at the input end of the chain.
-- thd10 at every corner, about 3 % against 0.5 %, from the drain dependence of Mn and MnB.
-- psr at 100 kHz on 10 Mohm, through the op-amp's input well and the chain's Mn drains.
-- window_mnb at slow_cold, the bias window at the input end on 1 Mohm.
+| row | limit | worst figure | cause |
+|---|---|---|---|
+| range_ratio | 9.5 to 10.5 | 9.34 at slow_cold | the lift of Mpd's gate rests on VSS on 1 Mohm |
+| peak1 | at most 1 dB | 3.06 dB at slow_cold, 50 nA | the starved elements at the input end of the chain |
+| thd10 | at most 0.5 % | 3.67 % at slow_cold (3.18 % at tt) | the drain dependence of Mn and MnB |
+| psr | at least 20 dB | -7.8 dB at fast_hot, 10 Mohm, 100 kHz | the op-amp's input well and the chain's Mn drains |
+| window_mnb | at least 3 U_T | 0.87 U_T at slow_cold | the bias window at the input end on 1 Mohm |
 
-The stretch rows (noise and tempco) are printed and gate nothing.
+The stretch rows gate nothing: the input noise is 91.9 fA/rtHz at tt against 65, and the temperature coefficient reaches 2930 ppm/K at slow_cold against 600.
 
 ## Curves
 
@@ -106,6 +108,10 @@ The plots are drawn by `make datasheet`. It runs `make linearity` (the model fit
 
 ## Layout
 
-The element chain with its distribution mirror, bias filter and lift block is drawn in Magic by `layout/boomr_mepr.tcl` (715 um by 68 um). The op-amp, the PTAT reference, the feedback capacitors and the control block are not drawn yet as part of this cell.
+The element chain with its distribution mirror, bias filter and lift block is drawn in Magic by `layout/boomr_mepr.tcl` (715 um by 68 um). The op-amp, the PTAT reference and the feedback capacitors are simulated as schematics and not drawn.
 
 ![boomr_mepr](boomr_mepr.png)
+
+The control block is placed and routed by the stock flow on sky130hd (60 um by 60 um, 20 flip-flops), with no routing or DRC violation and 0.260 ns and 0.109 ns of worst slack at the slow and fast corners with a 5 % derate (flow bench).
+
+![boomr_range_ctrl](boomr_range_ctrl.png)
