@@ -202,35 +202,13 @@ proc modelfit::read_params {path} {
 
 # HARMONICS
 # THD in percent of samples that span exactly periods periods of the
-# fundamental, from a DFT at the harmonics' bins.
+# fundamental.
 proc modelfit::thd {samples periods {harmonics 9}} {
     set count [llength $samples]
     if {$periods < 1 || $count < 2 * $harmonics * $periods + 1} {
         error "modelfit: $count samples are too few for $harmonics harmonics over $periods periods"
     }
-    set pi [expr {acos(-1.0)}]
-    set magnitudes {}
-    for {set h 1} {$h <= $harmonics} {incr h} {
-        set re 0.0
-        set im 0.0
-        set n 0
-        foreach y $samples {
-            set phase [expr {2.0 * $pi * $h * $periods * $n / $count}]
-            set re [expr {$re + $y * cos($phase)}]
-            set im [expr {$im + $y * sin($phase)}]
-            incr n
-        }
-        lappend magnitudes [expr {hypot($re, $im) * 2.0 / $count}]
-    }
-    set fundamental [lindex $magnitudes 0]
-    if {$fundamental <= 0.0} {
-        error "modelfit: the samples hold no fundamental"
-    }
-    set sum 0.0
-    foreach m [lrange $magnitudes 1 end] {
-        set sum [expr {$sum + $m * $m}]
-    }
-    return [expr {100.0 * sqrt($sum) / $fundamental}]
+    return [measure::samples_thd $samples $periods $harmonics]
 }
 
 # SIMULATOR RUNS

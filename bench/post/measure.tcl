@@ -123,30 +123,26 @@ proc measure::polyval {coefficients x} {
 }
 
 # HARMONICS
-# THD in percent of a static transfer y(x) driven by x = bias + amplitude*sin,
-# from a DFT of one period sampled at points.
-proc measure::static_thd {coefficients bias amplitude {harmonics 9} {points 256}} {
+# THD in percent of samples that span exactly periods periods of the
+# fundamental, from a DFT at the harmonics' bins.
+proc measure::samples_thd {samples periods {harmonics 9}} {
+    set count [llength $samples]
     set pi [expr {acos(-1.0)}]
-    set samples {}
-    for {set n 0} {$n < $points} {incr n} {
-        set x [expr {$bias + $amplitude * sin(2.0 * $pi * $n / $points)}]
-        lappend samples [polyval $coefficients $x]
-    }
     set magnitudes {}
     for {set h 1} {$h <= $harmonics} {incr h} {
         set re 0.0
         set im 0.0
         set n 0
         foreach y $samples {
-            set phase [expr {2.0 * $pi * $h * $n / $points}]
+            set phase [expr {2.0 * $pi * $h * $periods * $n / $count}]
             set re [expr {$re + $y * cos($phase)}]
             set im [expr {$im + $y * sin($phase)}]
             incr n
         }
-        lappend magnitudes [expr {hypot($re, $im) * 2.0 / $points}]
+        lappend magnitudes [expr {hypot($re, $im) * 2.0 / $count}]
     }
     set fundamental [lindex $magnitudes 0]
-    if {$fundamental == 0.0} {
+    if {$fundamental <= 0.0} {
         error "measure: no fundamental"
     }
     set sum 0.0
@@ -154,6 +150,18 @@ proc measure::static_thd {coefficients bias amplitude {harmonics 9} {points 256}
         set sum [expr {$sum + $m * $m}]
     }
     return [expr {100.0 * sqrt($sum) / $fundamental}]
+}
+
+# THD in percent of a static transfer y(x) driven by x = bias + amplitude*sin,
+# from one period sampled at points.
+proc measure::static_thd {coefficients bias amplitude {harmonics 9} {points 256}} {
+    set pi [expr {acos(-1.0)}]
+    set samples {}
+    for {set n 0} {$n < $points} {incr n} {
+        set x [expr {$bias + $amplitude * sin(2.0 * $pi * $n / $points)}]
+        lappend samples [polyval $coefficients $x]
+    }
+    return [samples_thd $samples 1 $harmonics]
 }
 
 # NGSPICE LOG
