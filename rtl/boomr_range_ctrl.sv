@@ -63,8 +63,8 @@ module boomr_range_ctrl #(
   end
 
   // SELECT ORDER
-  // The large capacitor stays in while the resistor is on 10 Mohm or the bias
-  // is still moving, which keeps the loop at its slower, stable setting.
+  // During a change the large capacitor stays in while the resistor is on
+  // 10 Mohm or the bias is still moving, the loop's slower, stable setting.
   // The count is zero on the edge that raises sel1m_c, so sel1m_r waits for
   // STEP_CLOCKS - 1 to rise exactly STEP_CLOCKS edges later.
   always_ff @(posedge clk or negedge reset_n) begin
