@@ -1,4 +1,4 @@
-* BOOMR datasheet curves: DC transfer and frequency response of both ranges, input noise and supply rejection on 10 Mohm
+* BOOMR datasheet curves: frequency response of both ranges, input noise on 10 Mohm and supply rejection of both ranges
 .include spice/boomr_channel.spice
 .include bench/harness.spice
 
@@ -13,23 +13,15 @@ VR1 range1 0 {vdd}
 VR10 range10 0 0
 X1 vdd 0 range1 in1 out1 vref1 sel1 boomr_harness
 X1C vdd 0 vref1 in1 out1 sel1 sel1 boomr_channel
-IPD1 in1 0 dc 250n ac 0 pwl(0 0 1m 0 21m 1.5u)
+IPD1 in1 0 dc 250n ac 0
 X10 vdd 0 range10 in10 out10 vref10 sel10 boomr_harness
 X10C vdd 0 vref10 in10 out10 sel10 sel10 boomr_channel
-IPD10 in10 0 dc 25n ac 0 pwl(0 0 1m 0 21m 150n)
+IPD10 in10 0 dc 25n ac 0
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-
-* DC TRANSFER
-* A 20 ms ramp stands in for a dc sweep, in which every point of the
-* extracted chain fell back to gmin stepping. The ramp's lag is below 1 mV.
-tran 10u 21m 0 20u
-wrdata curves_dc.dat v(out1) v(out10)
-let points_dc = length(v(out1))
-print points_dc
 
 * FREQUENCY RESPONSE
 alter IPD1 ac = 1

@@ -25,15 +25,19 @@ proc data_file {dir name} {
     return $path
 }
 
+set sweep [data_file [file join $linearity_dir tt spec model tt] sweep.dat]
+
 # Each plot: file, title, x label, y label, log x, and its curves as
 # {data file} {x column} {y column} {key}, then the header lines to skip (one
-# for ngspice's wrdata, none for the model's tables). The DC transfer is a 20 ms ramp from
-# 1 ms on, so its time scale turns into the photocurrent.
+# for the curves bench's wrdata, none for the model bench's files). The DC
+# transfer is the rising half of the model bench's ramp at tt, which ends at
+# 10.1 ms and holds the photocurrent and OUT of each range as time and value
+# pairs.
 set plots [list \
-    [list dc_transfer_1m.png "DC transfer, 1 Mohm (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
-        [list [data_file $curves_dir curves_dc.dat] {($1 < 1e-3 ? 1/0 : ($1-1e-3)/20e-3*1500)} 2 "1 Mohm"]] \
-    [list dc_transfer_10m.png "DC transfer, 10 Mohm (tt, extracted chain, curves bench)" "photocurrent (nA)" "OUT (V)" 0 \
-        [list [data_file $curves_dir curves_dc.dat] {($1 < 1e-3 ? 1/0 : ($1-1e-3)/20e-3*150)} 3 "10 Mohm"]] \
+    [list dc_transfer_1m.png "DC transfer, 1 Mohm (tt, extracted chain, model bench's ramp)" "photocurrent (nA)" "OUT (V)" 0 \
+        [list $sweep {($1 > 10.1e-3 ? 1/0 : $2*1e9)} 4 "1 Mohm"] 0] \
+    [list dc_transfer_10m.png "DC transfer, 10 Mohm (tt, extracted chain, model bench's ramp)" "photocurrent (nA)" "OUT (V)" 0 \
+        [list $sweep {($1 > 10.1e-3 ? 1/0 : $10*1e9)} 12 "10 Mohm"] 0] \
     [list frequency_response.png "Transimpedance against frequency (tt, extracted chain, curves bench)" "frequency (Hz)" "transimpedance (dB Ohm)" 1 \
         [list [data_file $curves_dir curves_ac.dat] 1 2 "1 Mohm" \
               [data_file $curves_dir curves_ac.dat] 1 3 "10 Mohm"]] \

@@ -260,4 +260,4 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 | chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
 | window, element, mepr, ptat | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |
-| curves | the datasheet's curves at tt, written with wrdata for `make datasheet`; no row reads it |
+| curves | the datasheet's frequency response, input noise and supply rejection at tt, written with wrdata for `make datasheet`; the DC transfer plots take the model bench's ramp instead. No row reads it |

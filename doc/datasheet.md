@@ -2,7 +2,7 @@
 
 BOOMR reads the current of a monitor photodiode as a voltage, with 1 Mohm or 10 Mohm of transimpedance, for the laser back-facet and receive-power monitors of a transceiver lane. It is built in SKY130 at 1.8 V. The feedback element is a chain of eight pseudo-resistor elements biased from a PTAT reference, and the range pin switches one resistor in that reference, so nothing large sits in the signal path and both ranges share one element chain. A small control block synchronizes the range pin, orders the two selects and tells the host when OUT is valid.
 
-The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN, and OUT rises to VREF + I_PD R_T. The transimpedance rows are judged from 5 to 45 nA on 10 Mohm and from 50 to 450 nA on 1 Mohm. Above that the transfer compresses, and OUT reaches 1.56 V at 150 nA on 10 Mohm and 1.63 V at 1.5 uA on 1 Mohm (curves bench, tt, extracted chain).
+The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN, and OUT rises to VREF + I_PD R_T. The transimpedance rows are judged from 5 to 45 nA on 10 Mohm and from 50 to 450 nA on 1 Mohm. Above that the transfer compresses, and OUT reaches the 1.8 V rail at about 200 nA on 10 Mohm and 1.8 uA on 1 Mohm (the model bench's ramp at tt, extracted chain).
 
 ## Pins
 
@@ -92,7 +92,7 @@ The stretch rows gate nothing: the input noise is 91.9 fA/rtHz at tt against 65,
 
 ## Curves
 
-The plots are drawn by `make datasheet`. It runs `make linearity` (the model fitted at each corner and its THD sweep in Icarus, recorded in `doc/linearity.md`), the curves bench (`bench/curves.spice`) at tt on the extracted chain, and then `tclsh doc/plots.tcl`, which draws them with gnuplot. The THD plot comes from the model fitted at tt, and every other plot from the transistors with the extracted chain. The plots here were drawn from the curves bench at commit 42aa927 and the linearity run at commit 2b08b41, with the same circuit.
+The plots are drawn by `make datasheet`. It runs `make linearity` (the model fitted at each corner and its THD sweep in Icarus, recorded in `doc/linearity.md`), the curves bench (`bench/curves.spice`) at tt on the extracted chain, and then `tclsh doc/plots.tcl`, which draws them with gnuplot. The DC transfer is the rising half of the model bench's transistor ramp at tt, the THD plot comes from the model fitted at tt, and the other plots from the curves bench. All but the THD plot are transistors with the extracted chain. The plots here were drawn from the linearity run at commit 2b08b41 and the curves bench as committed beside them, with the same circuit.
 
 ![DC transfer, 1 Mohm](plots/dc_transfer_1m.png)
 
