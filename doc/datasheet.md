@@ -44,37 +44,37 @@ Every figure below comes from one `signoff run signoff/boomr.toml` at the commit
 
 | row | limit | tt | slow_cold | fast_hot | bench | netlist | commit |
 |---|---|---|---|---|---|---|---|
-| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.986 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7629 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| tz10_mismatch | <= 0.05 | 0.02673 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| offset | <= 2.5 mV | 0.9402 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | 80baa2c |
-| bw1 | >= 150 kHz | 268.8 to 307.8 | 187.2 to 213.1 | 464.9 to 581.2 | ac | boomr_mepr extracted, the rest schematic | 80baa2c |
-| bw10 | >= 15 kHz | 19.66 to 29.76 | 18.26 to 18.86 | 47.16 to 68.53 | ac | boomr_mepr extracted, the rest schematic | 80baa2c |
-| peak1 | <= 1.0 dB | 0 | 0.000658 to 3.063 | 0.78 to 0.8505 | ac | boomr_mepr extracted, the rest schematic | 80baa2c |
-| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | boomr_mepr extracted, the rest schematic | 80baa2c |
-| pm1 | >= 45 deg | 71.86 to 86 | 78.73 to 91.42 | 79.86 to 84.19 | loop | boomr_mepr extracted, the rest schematic | 80baa2c |
-| pm10 | >= 45 deg | 87.88 | 88.72 to 88.88 | 87.39 to 87.4 | loop | boomr_mepr extracted, the rest schematic | 80baa2c |
-| thd10 | <= 0.5 % | 3.182 | 3.672 | 3.201 | thd | boomr_mepr extracted, the rest schematic | 80baa2c |
-| power1 | <= 1.5 mW | 0.255 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | 80baa2c |
-| startup | <= 5000 us | 1182 to 1930 | 1302 to 2704 | 1031 to 2376 | startup | boomr_mepr extracted, the rest schematic | 80baa2c |
-| function_typical | <= 30 % | 6.368 | tt only | tt only | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | 80baa2c |
-| function | <= 30 % | 6.368 | 21.51 | 23.71 | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | 80baa2c |
-| model | <= 3 % | 0.1974 | 0.2689 | 0.2297 | model | model against boomr_mepr extracted, the rest schematic | 80baa2c |
-| logic | <= 0 | 0 | tt only | tt only | logic | control block RTL with the model, in Icarus | 80baa2c |
-| flow_violations | <= 0 | 0 | tt only | tt only | flow | control block routed by the stock flow | 80baa2c |
-| flow_slack_slow | >= 0 ns | 0.2596 | tt only | tt only | flow | control block routed by the stock flow | 80baa2c |
-| flow_slack_fast | >= 0 ns | 0.1088 | tt only | tt only | flow | control block routed by the stock flow | 80baa2c |
-| noise | <= 65 fA/rtHz (stretch) | 91.94 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | 80baa2c |
-| tempco | <= 600 ppm/K (stretch) | 1694 to 1828 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | 80baa2c |
-| window_mnb | >= 3 | 3.385 | 0.8716 | 3.166 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | dc | boomr_mepr extracted, the rest schematic | 80baa2c |
-| startup_swings | <= 8 | 0 to 2 | 0 to 2 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | 80baa2c |
-| ota_startup | >= 1 | 1 | 1 | 1 | ota | boomr_mepr extracted, the rest schematic | 80baa2c |
-| psr | >= 20 dB | -6.49 to 22.62 | -3.725 to 27.37 | -7.831 to 24.39 | psr | boomr_mepr extracted, the rest schematic | 80baa2c |
-| offset_systematic | >= -1.0, <= 1.0 mV | 0.1538 to 0.2702 | 0.2824 to 0.4323 | -0.07111 to 0.03419 | model | model against boomr_mepr extracted, the rest schematic | 80baa2c |
+| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.986 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7629 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| tz10_mismatch | <= 0.05 | 0.02673 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| offset | <= 2.5 mV | 0.9402 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | b863b6c |
+| bw1 | >= 150 kHz | 268.8 to 307.8 | 187.2 to 213.1 | 464.9 to 581.2 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
+| bw10 | >= 15 kHz | 19.66 to 29.76 | 18.26 to 18.86 | 47.16 to 68.53 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
+| peak1 | <= 1.0 dB | 0 | 0.000658 to 3.063 | 0.78 to 0.8505 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
+| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
+| pm1 | >= 45 deg | 71.86 to 86 | 78.73 to 91.42 | 79.86 to 84.19 | loop | boomr_mepr extracted, the rest schematic | b863b6c |
+| pm10 | >= 45 deg | 87.88 | 88.72 to 88.88 | 87.39 to 87.4 | loop | boomr_mepr extracted, the rest schematic | b863b6c |
+| thd10 | <= 0.5 % | 3.182 | 3.672 | 3.201 | thd | boomr_mepr extracted, the rest schematic | b863b6c |
+| power1 | <= 1.5 mW | 0.255 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | b863b6c |
+| startup | <= 5000 us | 1182 to 1930 | 1302 to 2704 | 1031 to 2376 | startup | boomr_mepr extracted, the rest schematic | b863b6c |
+| function_typical | <= 30 % | 6.368 | tt only | tt only | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | b863b6c |
+| function | <= 30 % | 6.368 | 21.51 | 23.71 | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | b863b6c |
+| model | <= 3 % | 0.1974 | 0.2689 | 0.2297 | model | model against boomr_mepr extracted, the rest schematic | b863b6c |
+| logic | <= 0 | 0 | tt only | tt only | logic | control block RTL with the model, in Icarus | b863b6c |
+| flow_violations | <= 0 | 0 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
+| flow_slack_slow | >= 0 ns | 0.2596 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
+| flow_slack_fast | >= 0 ns | 0.1088 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
+| noise | <= 65 fA/rtHz (stretch) | 91.94 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | b863b6c |
+| tempco | <= 600 ppm/K (stretch) | 1694 to 1828 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | b863b6c |
+| window_mnb | >= 3 | 3.385 | 0.8716 | 3.166 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
+| startup_swings | <= 8 | 0 to 2 | 0 to 2 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | b863b6c |
+| ota_startup | >= 1 | 1 | 1 | 1 | ota | boomr_mepr extracted, the rest schematic | b863b6c |
+| psr | >= 20 dB | -6.49 to 22.62 | -3.725 to 27.37 | -7.831 to 24.39 | psr | boomr_mepr extracted, the rest schematic | b863b6c |
+| offset_systematic | >= -1.0, <= 1.0 mV | 0.1538 to 0.2702 | 0.2824 to 0.4323 | -0.07111 to 0.03419 | model | model against boomr_mepr extracted, the rest schematic | b863b6c |
 
 <!-- end of results -->
 
