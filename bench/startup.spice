@@ -26,7 +26,9 @@ set num_threads=1
 op
 foreach case f10 f1 s10 s1
   let target = v(out{$case})
+  let vref = v(vref{$case})
   echo "target_{$case}_v = $&target"
+  echo "vref_{$case}_v = $&vref"
 end
 save v(outf10) v(outf1) v(outs10) v(outs1)
 tran 1u 6m 0 2u uic

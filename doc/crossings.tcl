@@ -1,6 +1,7 @@
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root doc netlist.tcl]
 
 # CONFIGURATION TEXT
 proc read_file {path} {
@@ -92,31 +93,19 @@ proc table_rows {folder} {
     return $rows
 }
 
-# signoff's netlist column reads "schematic" also for a drawn cell that it
-# simulated as its extraction, so the netlist is named from the configuration.
-proc configured_netlist {} {
-    global root
-    set config [read_file [file join $root signoff boomr.toml]]
-    set drawn {}
-    foreach {whole cell} [regexp -all -inline {name = "([^"]+)"\s*\nlayout = } $config] {
-        lappend drawn $cell
-    }
-    if {[llength $drawn] == 0} {return schematic}
-    return "[join $drawn {, }] extracted, the rest schematic"
-}
-
 proc csv_values {folder} {
     set values [dict create]
+    set run_netlist [cells_netlist [glob -nocomplain -types f [file join $folder spec * * cells.spice]]]
     set lines [split [string trim [read_file [file join $folder spec values.csv]]] \n]
     if {[lindex $lines 0] ne "row,where,value,unit,netlist"} {
         error "crossings: $folder/spec/values.csv does not start with its header"
     }
     foreach line [lrange $lines 1 end] {
-        lassign [csv::split $line] name where value unit netlist
+        lassign [csv::split $line] name where value unit
         if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
             error "crossings: $folder/spec/values.csv gives $name the value '$value'"
         }
-        dict lappend values $name [list $value $unit [configured_netlist] $where]
+        dict lappend values $name [list $value $unit $run_netlist $where]
     }
     return $values
 }
@@ -448,7 +437,7 @@ proc write_document {path text} {
 }
 
 # MAIN
-set crossing_benches {dc ac thd ota ptat mepr}
+set crossing_benches {dc bias ac thd ota ptat mepr}
 set mismatch_corners {slow_cold fast_hot}
 
 if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {

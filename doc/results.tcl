@@ -1,7 +1,9 @@
 package require csv
 
 set root [file dirname [file dirname [file normalize [info script]]]]
-set values_path [file join $root build signoff boomr spec values.csv]
+source [file join $root doc netlist.tcl]
+set run_folder [file join $root build signoff boomr]
+set values_path [file join $run_folder spec values.csv]
 set readme_path [file join $root README.md]
 
 # ROWS IN ORDER, WITH THEIR BENCH AND LIMITS
@@ -58,19 +60,6 @@ proc shown {values} {
     return "$low to $high"
 }
 
-# signoff's own netlist column reads "schematic" also for a drawn cell that it
-# simulated as its extraction, so the netlist is named from the configuration.
-set channel [open [file join $root signoff/boomr.toml] r]
-set config [read $channel]
-close $channel
-set drawn [regexp -all -inline {name = "([^"]+)"\s*\nlayout = } $config]
-set drawn_cells {}
-foreach {whole cell} $drawn {lappend drawn_cells $cell}
-if {[llength $drawn_cells] == 0} {
-    set run_netlist "schematic"
-} else {
-    set run_netlist "[join $drawn_cells {, }] extracted, the rest schematic"
-}
 if {[catch {exec git -C $root rev-parse --short HEAD} commit]} {
     puts stderr "results: no commit for the run: $commit"
     exit 1
@@ -102,9 +91,9 @@ foreach row $rows {
         switch -- $bench {
             logic {set netlist "control block RTL with the model, in Icarus"}
             flow {set netlist "control block routed by the stock flow"}
-            model {set netlist "model against $run_netlist"}
-            function {set netlist "top level with the control block in Icarus, $run_netlist"}
-            default {set netlist $run_netlist}
+            model {set netlist "model against [cells_netlist [bench_cells $run_folder $bench]]"}
+            function {set netlist "top level with the control block in Icarus, [cells_netlist [bench_cells $run_folder $bench]]"}
+            default {set netlist [cells_netlist [bench_cells $run_folder $bench]]}
         }
     }
     append table "| $name | [string trim $limit] | [join $cells { | }] | $bench | $netlist | $commit |\n"

@@ -50,6 +50,29 @@ test csv-values {every value of a row is kept, in order} -body {
     list [llength [dict get $values bw1]] [lindex [dict get $values peak1] 0 0] [lindex [dict get $values peak1] 1 0]
 } -result {2 3.22222 0.0}
 
+test csv-netlist {the netlist is named from the run's cells, an extracted chain first} -body {
+    set values [csv_values [file join $cases crossings_run]]
+    lindex [dict get $values bw1] 0 2
+} -result {boomr_mepr extracted, the rest schematic}
+
+# NETLIST OF A RUN
+test netlist-schematic {a run with no extracted cell is schematic} -body {
+    cells_netlist [bench_cells [file join $cases netlist_schematic] dc]
+} -result schematic
+
+test netlist-extracted {a drawn cell extracted in any corner names the run} -body {
+    cells_netlist [list [file join $cases netlist_schematic spec dc tt cells.spice] \
+        [file join $cases crossings_run spec ac sf cells.spice]]
+} -result {boomr_mepr extracted, the rest schematic}
+
+test netlist-missing {a bench with no cells.spice fails} -body {
+    cells_netlist [bench_cells [file join $cases netlist_schematic] thd]
+} -returnCodes error -match glob -result {*no cells.spice*}
+
+test netlist-garbled {a cells file without signoff's first line fails} -body {
+    cells_netlist [bench_cells [file join $cases netlist_garbled] dc]
+} -returnCodes error -match glob -result {*does not start as signoff's cells.spice*}
+
 test csv-garbled {a value that is not a number fails} -body {
     csv_values [file join $cases crossings_garbled]
 } -returnCodes error -match glob -result {*gives bw1 the value 'nan'*}

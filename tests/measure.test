@@ -273,11 +273,17 @@ test startup-case-ring {the ring is counted and the settling time is unchanged} 
     list [near $settled 5.1757e-3 1e-3] $swings
 } -result {1 21}
 
+test startup-target {a target on VREF, as from a reference stuck at zero, and one at twice the swing are 100 % off, and 0.6 V is 20 % off} -body {
+    list [startup_target_error 0.4 0.4 0.25] [format %.6f [startup_target_error 0.9 0.4 0.25]] \
+        [format %.6f [startup_target_error 0.6 0.4 0.25]]
+} -result {100.0 100.000000 20.000000}
+
 test startup-garbled {a garbled waveform fails} -setup {
     set folder [makeDirectory startup_garbled]
     set channel [open [file join $folder run.log] w]
     foreach case {f10 f1 s10 s1} {
         puts $channel "target_${case}_v = 0.65"
+        puts $channel "vref_${case}_v = 0.4"
     }
     close $channel
     foreach case {f10 f1 s10 s1} {

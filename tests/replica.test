@@ -3,7 +3,7 @@ namespace import ::tcltest::*
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
-source [file join $root bench post dc.tcl]
+source [file join $root bench post bias.tcl]
 
 set deck [file join $cases replica_deck.spice]
 set netlist [file join $cases replica_netlist.spice]

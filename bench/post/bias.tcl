@@ -162,4 +162,4 @@ proc replica::check {deck netlist} {
     return $count
 }
 
-measure::main dc.tcl {list replicas_checked [replica::check [file join $folder run.sp] build/netlist/boomr_mepr.spice]}
+measure::main bias.tcl {list replicas_checked [replica::check [file join $folder run.sp] build/netlist/boomr_mepr.spice]}

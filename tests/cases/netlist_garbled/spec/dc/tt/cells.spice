@@ -1,0 +1,2 @@
+.subckt boomr_mepr A B IBIAS VDD VSS
+.ends
