@@ -238,17 +238,20 @@ The project needs these tools on the PATH: xschem, ngspice, magic, Icarus Verilo
 
 Benches are plain ngspice decks in `bench/`, one per figure group of the specification, and `signoff/boomr.toml` runs them at every corner. Where a figure needs more than a `meas`, a Tcl script in `bench/post/` reads what the deck wrote, and `tests/measure.test` and `tests/replica.test` check those scripts against inputs with known answers.
 
-The dc and thd benches place the channel's four cells at the top of the deck instead of `boomr_channel`, because signoff maps probes of the chain's inner nets (`v(xchain1.xe8.m)`) onto the extraction only there. Extracted devices are renumbered, so the dc bench reads no device inside the chain. Voltages come from B-source copies of the chain's nodes, and currents from replica devices held at those copies. The dc post script stops the run when a replica's model or size differs from `build/netlist/boomr_mepr.spice`.
+The bias and thd benches place the channel's four cells at the top of the deck instead of `boomr_channel`, because signoff maps probes of the chain's inner nets (`v(xchain1.xe8.m)`) onto the extraction only there. Extracted devices are renumbered, so the bias bench reads no device inside the chain. Voltages come from B-source copies of the chain's nodes, and currents from replica devices held at those copies. The bias post script stops the run when a replica's model or size differs from `build/netlist/boomr_mepr.spice`.
+
+The dc bench is kept short (about 65 s at tt), because the 30 mismatch samples of tz10_mismatch repeat it. One drive sets both ranges' photocurrents, so a dc sweep of two points solves both channels. Every point of a dc sweep of the channel falls back to gmin stepping and takes about 25 s.
 
 | bench | figures |
 |---|---|
-| dc | tz1_mohm, tz10_mohm, ratio, the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current), inversion coefficients from replica sweeps (ic_bias_max1), the split of R_T (rref, vr_over_ut, dist, chain_law), LIFT and element 1's G and Z on both ranges |
+| dc | tz1_mohm, tz10_mohm, ratio |
+| bias | the window figures (lowest V_DS of MnB, V_SD of Mpd, follower current), inversion coefficients from replica sweeps (ic_bias_max1), the split of R_T (rref, vr_over_ut, dist, chain_law), LIFT and element 1's G and Z on both ranges |
 | offset | vos_mv at zero input on 10 Mohm |
 | ac | bw1_khz, bw10_khz, peak1_db, peak10_db at the low, middle and high input of each range |
 | loop | pm1_deg, pm10_deg by Tian's method at the op-amp output |
 | thd | thd10_pct from ngspice's `fourier`, and lag8_mv, the 1 kHz part of V(M8) - V(G8) |
 | power | p1_mw averaged over a transient on 1 Mohm |
-| startup | settle_us from 1 us and 1 ms supply ramps on both ranges, every node from zero, and swings, OUT's reversals above 20 mV after the ramp |
+| startup | settle_us from 1 us and 1 ms supply ramps on both ranges, every node from zero, swings, OUT's reversals above 20 mV after the ramp, and target_err_pct, the settled value's departure from VREF + I R_nominal |
 | function | err_pct on the top level with the control block acting, from power-up and reset through both ranges, a range change to 1 Mohm and back to 10 Mohm, each range read after READY; ready10, ready1 and ready_back, the times at which READY rose |
 | psr | psr_db, OUT ripple against VDD ripple at 1, 10 and 100 kHz on both ranges, through a 2 ohm supply with 100 nF |
 | noise | in_fa at 10 kHz from `.noise` |
@@ -258,6 +261,7 @@ The dc and thd benches place the channel's four cells at the top of the deck ins
 | flow | violations, slack_slow_ns and slack_fast_ns of the control block after the stock flow, and each corner's setup and hold slack (a command bench with no corners) |
 | model | tz_err_pct, the model's tz1_mohm and tz10_mohm against the transistors' tz1_check_mohm and tz10_check_mohm, vos_mv on both ranges, bw1_khz, bw10_khz, vout_min_v, vout_max_v, k2_1 to k7_10, and the fit's own figures (tz1_zero_mohm, fit1_rms_mv, fit1_top_na and rail1_na, the same for 10 Mohm) |
 | chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
-| window, element, mepr, ptat | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
+| ptat | the PTAT block alone (currents, ratio, inversion, start-up). The row ptat_leak reads startup_leak_na, the start-up device's current after start-up |
+| window, element, mepr | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |
 | curves | the datasheet's frequency response, input noise and supply rejection at tt, written with wrdata for `make datasheet`; the DC transfer plots take the model bench's ramp instead. No row reads it |
