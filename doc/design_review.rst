@@ -421,7 +421,7 @@ Findings during the rework
      - With the op-amp's Miller branch tied to D1 instead of D2 (a trial fault), the loop bench read 264 to 285 deg of phase margin at all three corners and the row passed, while the function bench's err_pct was 321 %.
      - a broken loop could pass pm1 and pm10
      - The margin reader refuses a loop whose phase leads its low-frequency value at unity gain.
-     - measure test phase-margin-leading; planted fault small_miller_cap (pm1)
+     - measure test phase-margin-leading; planted fault small_miller_cap, caught by pm1 until it was aimed at the ota bench's row ota_pm (-25 deg at tt with the fault, 72 deg without)
    * - L1
      - G carries 133 fF of wiring on the extracted chain (40 fF to M, 36 fF to VDD, 30 fF to the two junction nodes, 20 fF to VSS) against the 25 fF estimate and R6's budget, so the follower tracks M less well.
      - risks thd10, peaking

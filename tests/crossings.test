@@ -97,6 +97,6 @@ test spec-rows-own {our own rows are marked} -body {
         if {[dict get $row own]} {lappend found [dict get $row name]}
     }
     lsort $found
-} -result {follower ic_bias offset_systematic ota_startup psr ptat_leak startup_swings startup_target window_mnb window_mpd}
+} -result {follower ic_bias offset_systematic ota_pm ota_startup psr ptat_leak startup_swings startup_target window_mnb window_mpd}
 
 cleanupTests

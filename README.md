@@ -212,7 +212,7 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
 
-Every row that is not met is listed with its reason in `signoff/pending`, which also lists the tool rows and the misses at the crossings. Four planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by the pm1 row), an op-amp degeneration resistor drawn 13 um long instead of 11 um (caught by our own row offset_systematic from the model bench), and the control block's `ready` taken from its registered flag alone, so that it stays high for two to three clocks after RANGE moves (caught by the logic row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, the model's linearity records in `doc/linearity.md`, and the failures met on the way in `doc/failures.md`.
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the tool rows and the misses at the crossings. Four planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by our own row ota_pm, the op-amp alone as a unity-gain buffer, whose bench takes 6 s against 6 minutes for the loop bench), an op-amp degeneration resistor drawn 13 um long instead of 11 um (caught by our own row offset_systematic from the model bench), and the control block's `ready` taken from its registered flag alone, so that it stays high for two to three clocks after RANGE moves (caught by the logic row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, the model's linearity records in `doc/linearity.md`, and the failures met on the way in `doc/failures.md`.
 
 ## Use
 
