@@ -13,6 +13,7 @@ source [file join $root bench post startup.tcl]
 source [file join $root bench post loopbias.tcl]
 source [file join $root bench post pairlength.tcl]
 source [file join $root bench post thdideal.tcl]
+source [file join $root bench post ceiling.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -409,6 +410,15 @@ test thdideal-tables {each figure comes from its own table} -body {
 test thdideal-missing {a log without the ideal channel's table fails} -body {
     thdideal_figures [file join $cases fourier.log]
 } -returnCodes error -match glob -result {*no fourier analysis of v(outd)*}
+
+test ceiling-tables {the output's THD and the lag come from their own tables} -body {
+    set figures [ceiling_figures [file join $cases fourier.log]]
+    list [dict get $figures thd10_pct] [near [dict get $figures lag8_mv] 4.25786 1e-6]
+} -result {2.64376 1}
+
+test ceiling-missing {a log without the output's table fails} -body {
+    ceiling_figures [file join $cases thdideal.log]
+} -returnCodes error -match glob -result {*no fourier analysis of v(out10)*}
 
 test startup-missing-target {a log without the targets fails} -body {
     startup_figures $cases
