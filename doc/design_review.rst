@@ -341,6 +341,22 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - 3
      - Diagnosis run: Mn's drain held by a replica of Mn whose gate sits on M shifted up by an lvt PMOS follower, so Mn's V_DS no longer follows the supply or its own node, on the lift element (schematic without the estimated loads). Not kept: it adds four devices and an isolated p-well to every element, moves tz1 to 0.74 Mohm at tt, and leaves THD four times the row. Doubling the follower current (Mn and MnB twice as wide) changed THD by less than 0.01 % in another diagnosis run.
      - 1.95 % at tt, 2.03 % at slow_cold, 2.00 % at fast_hot
+   * - thd10
+     - 4
+     - Ceiling, the analysis of the row (ceiling bench, a diagnosis stand-in): every follower replaced by an ideal level shift held at its own V_GS from the operating point, so that only the element law remains (extracted chain; the schematic gives the same within 0.002 points). The law misses the row at slow_cold and the channel can reach 0.5 % only with the law changed as well.
+     - 0.537 % at tt, 0.735 % at slow_cold, 0.227 % at fast_hot
+   * - thd10
+     - 5
+     - Every Mn drain on one rail referenced to OUT, an lvt PMOS follower 20/0.5 from B with a PMOS pull-up, Mn 220/0.5 (schematic, a working copy). Not kept: taking Mn's drain off VDD removes its drain-induced V_GS drop, which raises the pair's V_SG by 1, 5 and 10 mV at slow_cold, tt and fast_hot, so tz1 sits on its limit at fast_hot, and Mn's capacitance now between the chain and OUT takes bw10 at slow_cold to 11.1 to 13.0 kHz (14.5 to 16.0 kHz on the same schematic without the rail). The range ratio was 10.40, 9.72 and 10.32. Mn drains on B itself gave 0.64 / 0.62 / 1.09 %, but Mn's V_GS is negative at fast_hot, so its V_DS vanishes there. A rail from a follower 200/0.5 gave 0.95 / 0.93 / 1.06 % with tz1 0.615 and tz10 6.21 Mohm at fast_hot.
+     - 0.956 % at tt, 1.454 % at slow_cold, 1.164 % at fast_hot
+   * - thd10
+     - 6
+     - Element law (ceiling bench on the schematic, W/L near 300): pair 150/0.5 0.93 / 1.12 / 0.67 %, 184/0.7 0.37 / 0.40 / 0.48 %, 255/0.85 0.25 / 0.31 / 0.27 %, 360/1.2 1.12 / 1.32 / 0.50 %, 450/1.5 1.93 / 2.06 / 0.94 %. The law's HD2 changes sign between 0.85 and 1 um. Not kept: with today's follower the 255/0.85 pair gives 3.38 / 3.99 / 3.00 % on the channel, since its law no longer offsets the follower's compressive HD2, and pairs under 1 um widen tz's spread from slow_cold to fast_hot from 1.59 to 1.66 to 1.78, against the 1.86 that the tz1 row allows.
+     - 0.25 % at tt, 0.31 % at slow_cold, 0.27 % at fast_hot for the law alone (255/0.85)
+   * - thd10
+     - 7
+     - Split of the follower path (schematic, diagnosis): Mn's V_DS held ideally constant leaves MnB's drain path, about 1.4 points at tt, and Mn's drain path is the other 1.2 points. MnB at 800/4 gave 1.89 / 3.85 / 11.2 % with tz10 at 2.87 Mohm at tt. Mn 400/1 with MnB 200/1 gave 2.40 / 2.84 / 2.39 % with the ratio at 9.09 at slow_cold. A lift offset of n U_T ln 6 or ln 12 left THD within 0.3 points of today's.
+     - 1.95 % at tt, 2.06 % at slow_cold, 2.04 % at fast_hot (Mn's V_DS held)
    * - range_ratio
      - 1
      - First cut: no lift, Mpd at 2.7 U_T on 10 Mohm at fast_hot (dc bench, schematic with estimated loads)

@@ -264,4 +264,5 @@ The dc bench is kept short (about 65 s at tt), because the 30 mismatch samples o
 | ptat | the PTAT block alone (currents, ratio, inversion, start-up). The row ptat_leak reads startup_leak_na, the start-up device's current after start-up |
 | window, element, mepr | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |
+| ceiling | thd10_pct and lag8_mv with every follower replaced by an ideal level shift held at its own V_GS from the operating point, a diagnosis stand-in that no row reads. Its figures are the analysis of the thd10 row |
 | curves | the datasheet's frequency response, input noise and supply rejection at tt, written with wrdata for `make datasheet`; the DC transfer plots take the model bench's ramp instead. No row reads it |
