@@ -13,6 +13,7 @@ source [file join $root bench post startup.tcl]
 source [file join $root bench post loopbias.tcl]
 source [file join $root bench post pairlength.tcl]
 source [file join $root bench post thdideal.tcl]
+source [file join $root bench post liftloop.tcl]
 
 proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance * abs($expected)}
@@ -409,6 +410,46 @@ test thdideal-tables {each figure comes from its own table} -body {
 test thdideal-missing {a log without the ideal channel's table fails} -body {
     thdideal_figures [file join $cases fourier.log]
 } -returnCodes error -match glob -result {*no fourier analysis of v(outd)*}
+
+# LIFT LOOP
+# The follow F = T/(1 + T) of the two-pole loop above on 10 Mohm, and of a
+# loop held at the rail (T = 0.01) on 1 Mohm.
+proc write_follow {path gain} {
+    set file [open $path w]
+    for {set k 0} {$k <= 600} {incr k} {
+        set f [expr {pow(10.0, 1.0 + $k / 100.0)}]
+        set a1 [expr {$f / 1e3}]
+        set a2 [expr {$f / 1e6}]
+        set dr [expr {1.0 - $a1 * $a2}]
+        set di [expr {$a1 + $a2}]
+        set d [expr {$dr * $dr + $di * $di}]
+        set tr [expr {$gain * $dr / $d}]
+        set ti [expr {-$gain * $di / $d}]
+        set nr [expr {1.0 + $tr}]
+        set d [expr {$nr * $nr + $ti * $ti}]
+        puts $file [format "%.10e %.10e %.10e %.10e" $f [expr {($tr * $nr + $ti * $ti) / $d}] $f [expr {($ti * $nr - $tr * $ti) / $d}]]
+    }
+    close $file
+}
+
+test liftloop-known {margin and crossover of a known loop from its follow} -setup {
+    set folder [makeDirectory liftloop_known]
+    write_follow [file join $folder liftloop_10.dat] 1000.0
+    write_follow [file join $folder liftloop_1.dat] 0.01
+} -body {
+    set figures [liftloop_figures $folder]
+    list [near [dict get $figures lift_gain10_db] 60.0 1e-3] \
+        [near [dict get $figures lift_pm10_deg] 51.900 2e-3] \
+        [near [dict get $figures lift_fc10_khz] 786.15 1e-2] \
+        [near [dict get $figures lift_gain1_db] -40.0 1e-3] \
+        [dict exists $figures lift_pm1_deg]
+} -cleanup {
+    removeDirectory liftloop_known
+} -result {1 1 1 1 0}
+
+test liftloop-missing {a missing follow fails} -body {
+    liftloop_figures [file join $cases no_such_folder]
+} -returnCodes error -match glob -result {*cannot read*}
 
 test startup-missing-target {a log without the targets fails} -body {
     startup_figures $cases
