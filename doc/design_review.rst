@@ -369,6 +369,10 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - 3
      - Lift target n U_T ln 2.5 below A, N_f = 2, PTAT trim at 5.2 um, kept (dc bench, extracted chain). N_f = 3 and 4 with the same lift gave 9.34 and 9.64 at slow_cold but 10.56 and 11.23 at fast_hot (schematic, working copies). The ratio's spread over the corners is 12 % against the row's 10 %, so no trim meets both ends.
      - 10.35 at tt, 9.35 at slow_cold, 10.47 at fast_hot
+   * - range_ratio
+     - 4
+     - Elements 1 and 2 sized on their own, in schematic copies with element 1 and 2 as a subcircuit of their own (dc and ac benches, diagnosis). a1: pair 600/1 and Mn 400/0.5 in elements 1 and 2. a2: pair 1200/1 and Mn 800/0.5, which also moves the ratio up by 0.30 at tt and 0.29 at fast_hot. a3: pair 600/1 with Mpd 120/1, which gains at slow_cold by raising LIFT on 10 Mohm. a4: MnB 40/0.5 (N_f = 5) with MO1 and MO2 at 108/1, which moves LIFT only at tt. None kept, because every resizing moves the ratio at every corner by about as much as at slow_cold, so the spread stays 12 %, and bw1 falls below 150 kHz in a1 to a3.
+     - a1 9.47, a2 9.57, a3 9.54, a4 9.33 at slow_cold; a2 10.65 at tt and 10.74 at fast_hot; a4 10.64 at tt
    * - peak1
      - 1
      - First cut, extracted chain (ac bench)
@@ -381,6 +385,10 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - 3
      - C1 from 0.10 to 0.25 pF and 0.40 pF (diagnosis run on the schematic's devices with the extraction's wiring capacitors). The starved elements at slow_cold on 1 Mohm peak at the low input while the high input sets bw1, so C1 cannot serve both.
      - 1.69 dB with bw1 148.5 kHz; 0.87 dB with bw1 125 kHz (slow_cold)
+   * - peak1
+     - 4
+     - The element 1 and 2 resizings a1 to a4 of range_ratio attempt 4 (ac bench, schematic copies, diagnosis; the unchanged schematic gives 1.45 dB there). The extraction peaks more than the schematic because its wiring makes the ladder lag (failures, "Schematic slower than its extraction"), so a cure that removes the lag must lower C1 and C10 with it.
+     - a1 2.06 dB, a2 2.08 dB, a3 1.25 dB, a4 1.36 dB at slow_cold, 50 nA
    * - window_mnb
      - 1
      - First cut (dc bench, schematic)
@@ -393,6 +401,10 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - 3
      - N_f = 4 with the lift (dc bench, schematic, a working copy not committed)
      - 0.95 U_T at slow_cold on 1 Mohm
+   * - window_mnb
+     - 4
+     - The element 1 and 2 resizings a1 to a4 of range_ratio attempt 4 (bias bench figures from a schematic copy). At slow_cold on 1 Mohm LIFT rests on VSS, so MnB's V_DS in element k is at most V(N_k) less the pair's V_SG, and only a wider pair lowers that V_SG. Elements 1 to 8 sit at 0.88, 1.16, 1.47, 1.79, 2.12, 2.46, 2.81 and 3.16 U_T, so 3 U_T needs the pair's V_SG about 50 mV lower in element 1, about 4.6 times the pair's width in elements 1 to 7, which moves the ratio and bw1 as above. a3 also took window_mnb at tt to 2.72 U_T. Not kept.
+     - a1 1.28, a2 1.19, a3 1.34, a4 0.93 U_T at slow_cold on 1 Mohm
    * - psr
      - 1
      - Filter capacitor on VDD (psr bench, schematic)

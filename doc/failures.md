@@ -245,3 +245,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: fits of the final ramp at each order (diagnosis runs): a cubic put the model's DC transimpedance 3.4 % above the transistors' on 1 Mohm at slow_cold, over the model row's 3 %, and gave a static THD of 2.6 % on 10 Mohm at tt against 3.18 % from the thd bench. The fifth order left errors up to 1.05 %.
 - Cause: the transfer bends most within the first 50 nA on 10 Mohm (slope 12.2 Mohm at zero input against 9.7 Mohm from 5 to 45 nA at tt), where the starved input elements set R_T, and the same polynomial has to follow the compression towards the top rail.
 - Fix: the seventh order (K2 to K7 on each range). The model bench gives tz_err_pct of 0.20 % at tt, 0.28 % at slow_cold and 0.24 % at fast_hot.
+
+## Schematic slower than its extraction
+- Seen: the ac bench at slow_cold gave bw10 14.52 kHz and peak1 1.45 dB on the schematic, against 18.26 kHz and 3.06 dB on the extracted chain. The DC transimpedances agree within 0.3 % (1.416 against 1.419 Mohm at 50 nA, 13.64 against 13.68 Mohm at 5 nA).
+- Cause: the extraction's chain lags more, it is not faster. A diagnosis deck of the chain alone (not in the repository) read its transfer admittance from B to A. On 10 Mohm at 16 kHz it lags 6.8 deg on the schematic against 16.9 deg on the extraction, and on 1 Mohm at 158 kHz 42 deg against 54 deg. The wiring capacitance on the inner nodes delays the ladder's current, which cancels part of C10's current at the band edge, so the -3 dB point moves up and the 1 Mohm response peaks. One effective feedback capacitance of 0.90 pF with each chain's measured admittance reproduces both bw10 figures.
+- Fix: none in either netlist, since neither is wrong. Schematic and extraction are compared on the chain's admittance, not on bandwidth. bw10 at slow_cold is met through the ladder's lag, and a lag-free chain would give 13.0 kHz from R_T C10, so any cure of peak1 that removes the lag must lower C1 and C10 with it.
