@@ -357,6 +357,10 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - 7
      - Split of the follower path (schematic, diagnosis): Mn's V_DS held ideally constant leaves MnB's drain path, about 1.4 points at tt, and Mn's drain path is the other 1.2 points. MnB at 800/4 gave 1.89 / 3.85 / 11.2 % with tz10 at 2.87 Mohm at tt. Mn 400/1 with MnB 200/1 gave 2.40 / 2.84 / 2.39 % with the ratio at 9.09 at slow_cold. A lift offset of n U_T ln 6 or ln 12 left THD within 0.3 points of today's.
      - 1.95 % at tt, 2.06 % at slow_cold, 2.04 % at fast_hot (Mn's V_DS held)
+   * - thd10
+     - 8
+     - The rail of attempt 5 made real and retuned (schematic copies, diagnosis): follower MRF pfet_01v8_lvt 200/0.5 with its body on the rail, pull-up MRU pfet_01v8 240/1 mirrored from a 10/1 diode, C10 15 by 15 um, Mn at 200 to 260 um and 0.35 to 0.5 um. Best, Mn 240/0.35: tz1 0.916 / 1.206 / 0.736 Mohm, ratio 10.53 / 9.37 / 10.53, window_mnb 2.95 U_T at fast_hot, peak1 4.57 dB at slow_cold, bw10 16.8 kHz or more at slow_cold. Not kept: tz1 at slow_cold, window_mnb at fast_hot and the ratio at tt and fast_hot all move with Mn, and no Mn meets the three. A real follower's offset falls from 0.64 V at slow_cold to 0.49 V at fast_hot, which widens tz1's spread to 1.86 to 1.90 at L = 0.5 um against the 1.857 the row allows. An ideal rail whose offset grows with VDD narrows the spread to 1.41 to 1.67 but puts the ratio at 10.56 to 10.91 at fast_hot.
+     - 0.779 % at tt, 0.842 % at slow_cold, 0.922 % at fast_hot (Mn 240/0.35)
    * - range_ratio
      - 1
      - First cut: no lift, Mpd at 2.7 U_T on 10 Mohm at fast_hot (dc bench, schematic with estimated loads)
