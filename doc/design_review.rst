@@ -554,3 +554,58 @@ The model bench fits the real-number model at each corner and compares it with a
      - linearity records on the model are approximate
      - Not fixed. The linearity records give the thd bench's figure beside the model's at each corner.
      - make linearity
+
+Rework after the sign-off of the built channel
+----------------------------------------------
+
+The built channel's CI run and a diagnosis run on a scratch copy were reviewed by reading and by runs of the present benches. The attempts that these findings led to are in the attempts table above, with their figures at the three corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 30 24
+
+   * - ID
+     - failing case
+     - severity
+     - fix or reason for none
+     - covered by
+   * - W1
+     - The follower's V_GS follows the element's common mode through Mn's drain on VDD and MnB's drain on G. thd10 is 3.18 / 3.67 / 3.20 % on the extraction, about 2.6 points above the law alone.
+     - misses thd10
+     - Not fixed. Mn's drains on an OUT-referenced rail reach 0.78 to 0.96 %, but Mn's drain-induced V_GS drop then leaves the chain, so tz1's corner spread, window_mnb at fast_hot and the ratio cannot all be met through Mn's size, and Mn's capacitance to OUT costs bw10 unless C10 shrinks (thd10 attempts 5 and 8). MnB's and Mn's drain paths are 1.4 and 1.2 points at tt (attempt 7).
+     - thd bench; thd10 attempts 5, 7 and 8
+   * - W2
+     - With every follower held as an ideal level shift the law alone gives 0.537 / 0.735 / 0.227 %, so removing the follower path cannot meet the row at tt and slow_cold. The law with wells on the outer nodes is expansive and the follower path compressive.
+     - bounds thd10
+     - The ceiling bench prints it at every corner and is the row's analysis. A pair at 0.85 um brings the law to 0.25 to 0.31 %, but it widens tz1's spread and no longer offsets the follower's HD2, so it is kept for a follower path without common-mode dependence (thd10 attempt 6).
+     - ceiling bench
+   * - W3
+     - At slow_cold on 1 Mohm LIFT rests on VSS. Every MnB but element 8's is under 3 U_T and the chain law rises 15 % against 5 % on 10 Mohm.
+     - misses range_ratio, chain_ratio, window_mnb
+     - Not fixed. Only a wider pair lowers the V_SG that bounds MnB's V_DS there, about 4.6 times in elements 1 to 7, and every element 1 and 2 resizing tried moves the ratio at every corner alike (range_ratio attempt 4).
+     - bias and dc benches; range_ratio and window_mnb attempts 4
+   * - W4
+     - The schematic without wire loads is slower than its extraction at slow_cold (bw10 14.5 against 18.3 kHz, peak1 1.45 against 3.06 dB).
+     - misleads schematic work on bw10 and peak1
+     - Explained (failures, "Schematic slower than its extraction"): the extraction's ladder lags more and cancels part of C10's current at the band edge. Chain variants are compared on the chain's admittance, and a cure of peak1 that removes lag must lower C1 and C10 with it.
+     - ac bench on both netlists at slow_cold
+   * - W5
+     - The startup bench takes its target from its own operating point, so a beta multiplier stuck at zero would rail OUT in the operating point and the transient alike and pass. The PTAT start-up device's leakage was printed and read by no row.
+     - start-up proof incomplete
+     - Our own rows startup_target (the settled OUT within 30 % of VREF + I R_nominal, 1.3 to 6.3 % at tt) and ptat_leak (at most 0.2 nA, 0.0008 to 0.0032 nA at the three corners).
+     - rows startup_target and ptat_leak; test startup-target
+   * - W6
+     - CI took 38 min against the 30 min aimed at. The 30 mismatch samples of tz10_mismatch ran the whole dc bench (163 s each), and the Miller capacitor's fault reran the loop bench (about 6 min and 2.6 GB a corner).
+     - CI time
+     - The dc bench keeps only the transimpedance, with both channels on one drive so that one dc sweep of two points solves them (65 s). The window, inversion and split figures moved to the bias bench, which runs at the three corners only. The Miller capacitor's fault is aimed at our own row ota_pm from the ota bench (6 s).
+     - dc and bias benches; fault small_miller_cap on row ota_pm
+   * - W7
+     - The pending row on signoff's probe mapping stood although the workaround served and nothing failed under it. The README's netlist column was written from configuration keys, not from what each run simulated.
+     - records
+     - The row is removed. doc/results.tcl and doc/crossings.tcl name the netlist from each run's cells.spice, where signoff marks a drawn cell "extracted by Magic".
+     - tests netlist-schematic, netlist-extracted, netlist-missing, netlist-garbled, csv-netlist
+   * - W8
+     - At fs the followers carry 0.1 nA, bw10 falls to 0.44 kHz and thd10 to 11.7 %, because the pseudo mirror ties an NMOS current to a PMOS V_SG.
+     - yield at the fs crossing
+     - Not fixed in this rework. A floor current of about 1.5 nA from an NMOS mirror beside MnB would keep G tracking M there, at a cost in R_T that is not measured yet. The crossing stays in signoff/pending.
+     - make crossings (not rerun in this rework)
