@@ -23,6 +23,15 @@ Lfb2 shift inm2 1G
 Cfb2 inm2 drive 1
 Cload2 out2 0 6p
 
+* I_SPEC REPLICA
+* The pair's model and length at W = 10 um, its well on its source as in the
+* op-amp, the source on the ramp and the drain 0.5 V below it.
+BUT ut 0 V = 1.380649e-23*(273.15+temper)/1.602177e-19
+VREPLICA replica_drive 0 dc 0 pwl(0 -0.4 1 {vdd})
+VREPLICA_DRAIN replica_drive replica_drain 0.5
+XREPLICA_PAIR replica_drain 0 replica_drive replica_drive sky130_fd_pr__pfet_01v8_lvt L=3 W=10 nf=1
++ ad=2.9 as=2.9 pd=20.58 ps=20.58
+
 * START-UP FROM 1 US AND 1 MS RAMPS
 Vdd3 vdd3 0 pwl(0 0 1u {vdd})
 X3 vdd3 0 inp out3 out3 boomr_ota
@@ -40,6 +49,12 @@ let vos_mv = (v(out) - 0.4) * 1e3
 echo "idd_ua = $&idd_ua"
 set iddop = "$&idd_ua"
 echo "vos_mv = $&vos_mv"
+set pfet_lvt = msky130_fd_pr__pfet_01v8_lvt
+let ut = v(ut)
+let density_pair = abs(@m.x1.xm1.{$pfet_lvt}[id])*@m.x1.xm1.{$pfet_lvt}[l]/@m.x1.xm1.{$pfet_lvt}[w]
+let pair_length = @m.x1.xm1.{$pfet_lvt}[l]
+let replica_length = @m.xreplica_pair.{$pfet_lvt}[l]
+set op_plot = $curplot
 
 * LOOP GAIN
 * GBW is |A|*f at 100 kHz, in the single-pole region, because the RZ zero
@@ -128,5 +143,29 @@ if sx_fast > 0.15 or sx_slow > 0.15
   let startup_ok = 0
 end
 echo "startup_ok = $&startup_ok"
+
+* PAIR INVERSION COEFFICIENT
+* n from the steepest ln(I) slope and I_spec from the steepest sqrt(I) slope of
+* the replica, as in the dc bench. The figure is withheld when the pair's
+* length differs from the replica's.
+save replica_drive @m.xreplica_pair.{$pfet_lvt}[id]
+tran 1m 1 0 1m
+let drive = v(replica_drive)
+let rate = deriv(drive)
+let current = abs(@m.xreplica_pair.{$pfet_lvt}[id])
+let shape = @m.xreplica_pair.{$pfet_lvt}[w]/@m.xreplica_pair.{$pfet_lvt}[l]
+let ut = {$op_plot}.ut
+let n_pair = 1/(vecmax(deriv(ln(current))/rate)*ut)
+let ispec_pair = (2*n_pair*ut*vecmax(deriv(sqrt(current))/rate))^2/shape
+let ispec_pair_na = ispec_pair*1e9
+echo "n_pair = $&n_pair"
+echo "ispec_pair_na = $&ispec_pair_na"
+let misfit = abs({$op_plot}.pair_length/{$op_plot}.replica_length - 1)
+if misfit > 1e-6
+  echo "replica length: the pair differs from its replica, ic_pair withheld"
+else
+  let ic_pair = {$op_plot}.density_pair/ispec_pair
+  echo "ic_pair = $&ic_pair"
+end
 .endc
 .end

@@ -10,9 +10,9 @@ C {devices/ipin.sym} 40 -820 0 0 {name=p3 lab=INP}
 C {devices/ipin.sym} 40 -780 0 0 {name=p4 lab=INM}
 C {devices/opin.sym} 40 -740 0 0 {name=p5 lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -700 0 0 {name=M1
-W=200
-L=4
-nf=20
+W=70
+L=3
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -26,12 +26,12 @@ spiceprefix=X
 C {devices/lab_pin.sym} 220 -670 0 1 {name=l1 lab=D1}
 C {devices/lab_pin.sym} 180 -700 0 0 {name=l2 lab=INM}
 C {devices/lab_pin.sym} 220 -730 0 1 {name=l3 lab=TAIL}
-C {devices/lab_pin.sym} 220 -700 0 1 {name=l4 lab=VDD}
-T {Weak-inversion lvt pair. L=4 raises VSG so the pair stays saturated at fast_hot, and 800 um2 keeps its offset near 0.5 mV.} 180 -655 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 220 -700 0 1 {name=l4 lab=TAIL}
+T {Moderate-inversion lvt pair, IC 2.3 to 3.8 over the corners (ota bench). Its n-well is on TAIL, because a well on VDD puts the gate-to-well capacitance between VDD and IN. 210 um2 each keeps sigma Vos near 1 mV.} 180 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 -700 0 0 {name=M2
-W=200
-L=4
-nf=20
+W=70
+L=3
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -45,7 +45,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 640 -670 0 1 {name=l5 lab=D2}
 C {devices/lab_pin.sym} 600 -700 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 640 -730 0 1 {name=l7 lab=TAIL}
-C {devices/lab_pin.sym} 640 -700 0 1 {name=l8 lab=VDD}
+C {devices/lab_pin.sym} 640 -700 0 1 {name=l8 lab=TAIL}
 T {Matched to M1.} 600 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1040 -700 0 0 {name=M3
 W=40
@@ -65,7 +65,7 @@ C {devices/lab_pin.sym} 1060 -730 0 1 {name=l9 lab=D1}
 C {devices/lab_pin.sym} 1020 -700 0 0 {name=l10 lab=D1}
 C {devices/lab_pin.sym} 1060 -670 0 1 {name=l11 lab=S3}
 C {devices/lab_pin.sym} 1060 -700 0 1 {name=l12 lab=VSS}
-T {Load mirror. The lvt device puts D1 near the M6 gate, so there is no systematic offset, and RS3 divides its flicker noise by 1+gm*R.} 1020 -655 0 0 0.2 0.2 {}
+T {Load mirror. D1 sits near the lvt M6 gate, so there is no systematic offset, and 0.3 V below TAIL at fast_hot, so the pair stays saturated.} 1020 -655 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1460 -700 0 0 {name=M4
 W=40
 L=4
@@ -104,7 +104,7 @@ C {devices/lab_pin.sym} 180 -440 0 0 {name=l18 lab=PB}
 C {devices/lab_pin.sym} 220 -470 0 1 {name=l19 lab=VDD}
 C {devices/lab_pin.sym} 220 -440 0 1 {name=l20 lab=VDD}
 T {Tail, four MB4 units (21 uA at tt).} 180 -395 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 -440 0 0 {name=M6
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 620 -440 0 0 {name=M6
 W=64
 L=0.5
 nf=16
@@ -115,14 +115,14 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 -470 0 1 {name=l21 lab=X6}
 C {devices/lab_pin.sym} 600 -440 0 0 {name=l22 lab=D2}
 C {devices/lab_pin.sym} 640 -410 0 1 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 640 -440 0 1 {name=l24 lab=VSS}
-T {Second stage. Short L keeps the load on D2 small, and 1.5 mS puts the output pole well above GBW with 6 pF.} 600 -395 0 0 0.2 0.2 {}
+T {Second stage. The lvt device holds D2 near 0.56 V, level with D1. Short L keeps the load on D2 small, and 1.6 mS puts the output pole well above GBW with 6 pF.} 600 -395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 -440 0 0 {name=MC
 W=64
 L=0.5
@@ -141,7 +141,7 @@ C {devices/lab_pin.sym} 1060 -470 0 1 {name=l25 lab=OUT}
 C {devices/lab_pin.sym} 1020 -440 0 0 {name=l26 lab=NC}
 C {devices/lab_pin.sym} 1060 -410 0 1 {name=l27 lab=X6}
 C {devices/lab_pin.sym} 1060 -440 0 1 {name=l28 lab=VSS}
-T {Cascode on M6, which keeps A0 above 90 dB at fast_hot.} 1020 -395 0 0 0.2 0.2 {}
+T {Cascode on M6, which keeps A0 near 85 dB at fast_hot.} 1020 -395 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 -440 0 0 {name=M7
 W=128
 L=2
@@ -198,7 +198,7 @@ C {devices/lab_pin.sym} 640 -210 0 1 {name=l37 lab=PB}
 C {devices/lab_pin.sym} 600 -180 0 0 {name=l38 lab=NB}
 C {devices/lab_pin.sym} 640 -150 0 1 {name=l39 lab=NR}
 C {devices/lab_pin.sym} 640 -180 0 1 {name=l40 lab=VSS}
-T {Four MB1 units, so RB sees about UT*ln(4).} 600 -135 0 0 0.2 0.2 {}
+T {Four MB1 units. RB sees about 2.4 UT rather than UT*ln(4), because MB1 runs in moderate inversion.} 600 -135 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 -180 0 0 {name=MB3
 W=8
 L=2
@@ -341,20 +341,20 @@ mult=1}
 C {devices/lab_pin.sym} 620 310 0 1 {name=l69 lab=NR}
 C {devices/lab_pin.sym} 620 370 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 600 340 0 0 {name=l71 lab=VSS}
-T {Sets the bias current (5.3 uA at tt).} 600 385 0 0 0.2 0.2 {}
+T {Sets the bias current (5.2 uA at tt).} 600 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 340 0 0 {name=RS3
 W=0.35
-L=11
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 310 0 1 {name=l72 lab=S3}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1020 340 0 0 {name=l74 lab=VSS}
-T {Degeneration, the same unit as RB so its drop (0.12 V) tracks.} 1020 385 0 0 0.2 0.2 {}
+T {Degeneration. L=4 keeps its drop near 50 mV, which leaves the pair its V_SD.} 1020 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 340 0 0 {name=RS4
 W=0.35
-L=11
+L=4
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -372,10 +372,10 @@ C {devices/lab_pin.sym} 200 570 0 1 {name=l78 lab=D2}
 C {devices/lab_pin.sym} 200 630 0 1 {name=l79 lab=CZ}
 C {devices/lab_pin.sym} 180 600 0 0 {name=l80 lab=VSS}
 T {Nulling resistor (5.6 kOhm). Its zero near 20 MHz lifts the phase margin.} 180 645 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 600 0 0 {name=CC model=cap_mim_m3_1 W=31.6 L=31.6 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 600 0 0 {name=CC model=cap_mim_m3_1 W=26.5 L=26.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 620 570 0 1 {name=l81 lab=CZ}
 C {devices/lab_pin.sym} 620 630 0 1 {name=l82 lab=OUT}
-T {Miller capacitor, 2 pF for about 10 MHz GBW at slow_cold.} 600 645 0 0 0.2 0.2 {}
+T {Miller capacitor, 1.4 pF for about 11 MHz GBW at slow_cold.} 600 645 0 0 0.2 0.2 {}
 C {devices/capa.sym} 200 860 0 0 {name=CW1
 m=1
 value=20f
