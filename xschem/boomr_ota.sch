@@ -343,18 +343,18 @@ C {devices/lab_pin.sym} 620 370 0 1 {name=l70 lab=VSS}
 C {devices/lab_pin.sym} 600 340 0 0 {name=l71 lab=VSS}
 T {Sets the bias current (5.2 uA at tt).} 600 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1040 340 0 0 {name=RS3
-W=0.35
-L=4
+W=1.41
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1040 310 0 1 {name=l72 lab=S3}
 C {devices/lab_pin.sym} 1040 370 0 1 {name=l73 lab=VSS}
 C {devices/lab_pin.sym} 1020 340 0 0 {name=l74 lab=VSS}
-T {Degeneration. L=4 keeps its drop near 50 mV, which leaves the pair its V_SD.} 1020 385 0 0 0.2 0.2 {}
+T {Degeneration. Its drop stays near 50 mV, which leaves the pair its V_SD. At 0.35 um wide its mismatch set most of the offset.} 1020 385 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1460 340 0 0 {name=RS4
-W=0.35
-L=4
+W=1.41
+L=18
 model=res_high_po
 spiceprefix=X
 mult=1}
