@@ -1,4 +1,4 @@
-boomr_ota open loop, buffer, output range and start-up
+boomr_ota open loop, buffer, output range and the pair's inversion
 .param vref=0.4
 
 * BUFFER AT 0.4 V, LOOP BROKEN FOR AC
@@ -31,14 +31,6 @@ VREPLICA replica_drive 0 dc 0 pwl(0 -0.4 1 {vdd})
 VREPLICA_DRAIN replica_drive replica_drain 0.5
 XREPLICA_PAIR replica_drain 0 replica_drive replica_drive sky130_fd_pr__pfet_01v8_lvt L=3 W=10 nf=1
 + ad=2.9 as=2.9 pd=20.58 ps=20.58
-
-* START-UP FROM 1 US AND 1 MS RAMPS
-Vdd3 vdd3 0 pwl(0 0 1u {vdd})
-X3 vdd3 0 inp out3 out3 boomr_ota
-Cload3 out3 0 6p
-Vdd4 vdd4 0 pwl(0 0 1m {vdd})
-X4 vdd4 0 inp out4 out4 boomr_ota
-Cload4 out4 0 6p
 
 .control
 
@@ -111,38 +103,6 @@ if $vmin < $vmax
   echo "vout_max_v = $vmax"
 end
 echo "a_range_db = $amin"
-
-* START-UP
-* A pass needs each buffer within 20 mV of 0.4 V, its supply current within
-* 20% of the DC solution and the start-up node SX below 0.15 V, so MS2 is off.
-* PB is not compared because every instance draws its own mismatch.
-* The 1 GH chokes and 1 F capacitors are made small first, since they
-* otherwise hold the time step near 15 ns once the ramp ends, and only the
-* start-up nodes are saved.
-alter vset dc = 0.7
-alter lfb = 1n
-alter lfb2 = 1n
-alter cfb = 1p
-alter cfb2 = 1p
-save v(out3) v(out4) v(x3.sx) v(x4.sx) i(vdd3) i(vdd4)
-tran 0.1u 1.2m 0 2u
-meas tran out_fast find v(out3) at=100u
-meas tran idd_fast find i(vdd3) at=100u
-meas tran sx_fast find v(x3.sx) at=100u
-meas tran out_slow find v(out4) at=1.2m
-meas tran idd_slow find i(vdd4) at=1.2m
-meas tran sx_slow find v(x4.sx) at=1.2m
-let startup_ok = 1
-if abs(out_fast - 0.4) > 0.02 or abs(out_slow - 0.4) > 0.02
-  let startup_ok = 0
-end
-if abs(idd_fast * 1e6 + $iddop) > 0.2 * $iddop or abs(idd_slow * 1e6 + $iddop) > 0.2 * $iddop
-  let startup_ok = 0
-end
-if sx_fast > 0.15 or sx_slow > 0.15
-  let startup_ok = 0
-end
-echo "startup_ok = $&startup_ok"
 
 * PAIR INVERSION COEFFICIENT
 * n from the steepest ln(I) slope and I_spec from the steepest sqrt(I) slope of

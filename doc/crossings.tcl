@@ -437,7 +437,7 @@ proc write_document {path text} {
 }
 
 # MAIN
-set crossing_benches {dc bias ac thd ota ptat mepr}
+set crossing_benches {dc bias ac thd ota otastart ptat mepr}
 set mismatch_corners {slow_cold fast_hot}
 
 if {[info exists argv0] && [file tail $argv0] eq "crossings.tcl"} {

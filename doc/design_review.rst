@@ -448,7 +448,7 @@ Findings during the rework
      - make crossings, ota bench at fs and at ff, 0 C, 1.98 V: the start-up node SX stayed at 0.23 and 0.62 V, so MS2 kept pulling PB (140 uA against 116 uA of supply at ff, 0 C).
      - start-up device not off at the crossings
      - MS3 from 2 to 8 um wide. SX is at most 17 mV at all nine corners.
-     - ota bench, row ota_startup; make crossings
+     - otastart bench, row ota_startup; make crossings
    * - R15
      - With the op-amp's Miller branch tied to D1 instead of D2 (a trial fault), the loop bench read 264 to 285 deg of phase margin at all three corners and the row passed, while the function bench's err_pct was 321 %.
      - a broken loop could pass pm1 and pm10

@@ -256,7 +256,8 @@ The dc bench is kept short (about 65 s at tt), because the 30 mismatch samples o
 | psr | psr_db, OUT ripple against VDD ripple at 1, 10 and 100 kHz on both ranges, through a 2 ohm supply with 100 nF |
 | noise | in_fa at 10 kHz from `.noise` |
 | tempco | tc_ppm from 0 to 70 C on both ranges |
-| ota | startup_ok and the op-amp's own figures; the row ota_startup reads it |
+| ota | the op-amp's own figures as a buffer into 6 pF (a0_db, gbw_mhz, pm_deg, noise_nv, the output range) and the input pair's inversion coefficient (ic_pair); the row ota_pm reads pm_deg |
+| otastart | startup_ok, the op-amp as a buffer from 1 us and 1 ms supply ramps; the row ota_startup reads it |
 | logic | failures, the control block's testbench and reset test in Icarus (a command bench with no corners) |
 | flow | violations, slack_slow_ns and slack_fast_ns of the control block after the stock flow, and each corner's setup and hold slack (a command bench with no corners) |
 | model | tz_err_pct, the model's tz1_mohm and tz10_mohm against the transistors' tz1_check_mohm and tz10_check_mohm, vos_mv on both ranges, bw1_khz, bw10_khz, vout_min_v, vout_max_v, k2_1 to k7_10, and the fit's own figures (tz1_zero_mohm, fit1_rms_mv, fit1_top_na and rail1_na, the same for 10 Mohm) |
