@@ -421,6 +421,10 @@ Each attempt names the run that measured it. Attempts marked as diagnosis runs w
      - 3
      - Reworked element with the lift, kept (psr bench, extracted chain)
      - -6.5 dB at tt, -3.7 dB at slow_cold, -7.8 dB at fast_hot
+   * - psr
+     - 4
+     - The op-amp's input pair at 70/3 (210 um^2) in an n-well on TAIL, RS3 and RS4 shortened for about 50 mV and widened to 1.41 um, M6 in nfet_01v8_lvt so that the pair keeps 0.33 V of V_SD at fast_hot, CC 1.4 pF, kept (psr bench, extracted chain). The op-amp's path now stands about 30 dB below the total. A0 is 90.3 / 91.1 / 84.6 dB and offset sigma 1.15 mV at tt (30 samples). What is left is the chain: Mn's drains, the bias filter with the mirrors and the lift, and the extracted wiring of LIFT, G and PG to VDD.
+     - 3.3 dB at tt, 15.4 dB at slow_cold, -1.6 dB at fast_hot
 
 Findings during the rework
 --------------------------
@@ -609,3 +613,18 @@ The built channel's CI run and a diagnosis run on a scratch copy were reviewed b
      - yield at the fs crossing
      - Not fixed in this rework. A floor current of about 1.5 nA from an NMOS mirror beside MnB would keep G tracking M there, at a cost in R_T that is not measured yet. The crossing stays in signoff/pending.
      - make crossings (not rerun in this rework)
+   * - W9
+     - Supply ripple reached OUT through about 1.2 pF of gate-to-well capacitance of the op-amp's 800 um^2 input device, whose n-well sat on VDD (-6.5 / -3.7 / -7.8 dB worst, 10 Mohm at 100 kHz). Each path was measured alone in diagnosis decks (own supply copy for each group, extracted chain, tt, 10 Mohm, 100 kHz, higher is better): the pair's n-well -3.2 dB, the chain's bias (MR, filter, mirrors, lift) 8.0 dB, Mn's drains 16.3 dB, G's wiring to VDD 20.1 dB, the rest of the op-amp 34.5 dB, the PTAT 65.7 dB. At fast_hot LIFT's wiring to VDD (282 fF) alone gives 8.4 dB.
+     - misses psr
+     - The op-amp's path is removed (psr attempt 4): the pair is 210 um^2 in an n-well on TAIL and the first stage is re-biased. The row stays open at 3.3 / 15.4 / -1.6 dB. Even with Mn's drains and the chain's bias mended, G's extracted wiring would hold 10 Mohm near 17 dB, so the chain's layout must change too.
+     - psr bench; row psr (pending)
+   * - W10
+     - The input noise rose from 72.8 to 91.9 fA/rtHz at tt. Per-device .noise at 10 kHz (schematic): the lift loop adds 43.9 fA/rtHz (ML1, ML2, MI1, MI2 and MS give about 63 % of the added power), and Mpd and the distribution mirrors about 11 % each, since they carry more current since the lift took twice the PTAT current. The op-amp gives about 20 fA/rtHz, and removing its noise entirely would leave 90.7.
+     - stretch row noise
+     - Not fixed. The noise lies in boomr_mepr's lift loop, whose compensation was reworked in this pass (W11) without a change in its devices' sizes.
+     - noise bench (stretch row noise, 92.9 fA/rtHz at tt after the op-amp's rework)
+   * - W11
+     - Comments disagreed with the circuit: the op-amp's pair was called weak-inversion while it runs near IC 2 to 4, RB was said to see U_T ln 4 where it sees about 2.4 U_T, and MLB was said to keep LIFT low-impedance, while only the loop holds LIFT.
+     - records
+     - Corrected in the schematics and this review. The ota bench prints the pair's inversion coefficient from a replica sweep (ic_pair 2.81 / 2.27 / 3.76). The distribution outputs at 54 um^2 against the plan's 80 um^2 are recorded under the reworked element.
+     - ota bench (ic_pair)

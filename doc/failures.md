@@ -250,3 +250,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: the ac bench at slow_cold gave bw10 14.52 kHz and peak1 1.45 dB on the schematic, against 18.26 kHz and 3.06 dB on the extracted chain. The DC transimpedances agree within 0.3 % (1.416 against 1.419 Mohm at 50 nA, 13.64 against 13.68 Mohm at 5 nA).
 - Cause: the extraction's chain lags more, it is not faster. A diagnosis deck of the chain alone (not in the repository) read its transfer admittance from B to A. On 10 Mohm at 16 kHz it lags 6.8 deg on the schematic against 16.9 deg on the extraction, and on 1 Mohm at 158 kHz 42 deg against 54 deg. The wiring capacitance on the inner nodes delays the ladder's current, which cancels part of C10's current at the band edge, so the -3 dB point moves up and the 1 Mohm response peaks. One effective feedback capacitance of 0.90 pF with each chain's measured admittance reproduces both bw10 figures.
 - Fix: none in either netlist, since neither is wrong. Schematic and extraction are compared on the chain's admittance, not on bandwidth. bw10 at slow_cold is met through the ladder's lag, and a lag-free chain would give 13.0 kHz from R_T C10, so any cure of peak1 that removes the lag must lower C1 and C10 with it.
+
+## Supply ripple through the chain after the op-amp's well moved
+- Seen: with the op-amp's input pair in an n-well on its tail, the psr bench still gives 3.3 dB at tt and -1.6 dB at fast_hot on 10 Mohm at 100 kHz (extracted chain), against 20 dB.
+- Cause: the op-amp's path now stands about 30 dB below the total, and the rest enters through the chain. Measured alone at fast_hot (diagnosis decks, each group on its own supply copy): the bias devices 1.4 dB, LIFT's wiring to VDD (282 fF) 8.4 dB, Mn's drains 15.0 dB, PG's wiring 16.2 dB and G's wiring 17.1 dB.
+- Fix: none yet. Mn's drains off VDD and a quieter bias line are the next steps, and G's and LIFT's wiring to VDD must shrink in the layout.
