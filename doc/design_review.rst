@@ -619,9 +619,9 @@ The built channel's CI run and a diagnosis run on a scratch copy were reviewed b
      - The op-amp's path is removed (psr attempt 4): the pair is 210 um^2 in an n-well on TAIL and the first stage is re-biased. The row stays open at 3.3 / 15.4 / -1.6 dB. Even with Mn's drains and the chain's bias mended, G's extracted wiring would hold 10 Mohm near 17 dB, so the chain's layout must change too.
      - psr bench; row psr (pending)
    * - W10
-     - The input noise rose from 72.8 to 91.9 fA/rtHz at tt. Per-device .noise at 10 kHz (schematic): the lift loop adds 43.9 fA/rtHz (ML1, ML2, MI1, MI2 and MS give about 63 % of the added power), and Mpd and the distribution mirrors about 11 % each, since they carry more current since the lift took twice the PTAT current. The op-amp gives about 20 fA/rtHz, and removing its noise entirely would leave 90.7.
+     - The input noise rose from 72.8 to 91.9 fA/rtHz at tt. Per-device .noise at 10 kHz (schematic): the lift loop adds 43.9 fA/rtHz (ML1, ML2, MI1, MI2 and MS give about 63 % of the added power), and Mpd and the distribution mirrors about 11 % each, as both carry more current since the lift took twice the PTAT current. The op-amp gives about 20 fA/rtHz, and removing its noise entirely would leave 90.7.
      - stretch row noise
-     - Not fixed. The noise lies in boomr_mepr's lift loop, whose compensation was reworked in this pass (W11) without a change in its devices' sizes.
+     - Not fixed. The noise lies in boomr_mepr's lift loop, whose compensation was reworked in this pass (W12) without a change in its devices' sizes.
      - noise bench (stretch row noise, 92.9 fA/rtHz at tt after the op-amp's rework)
    * - W11
      - Comments disagreed with the circuit: the op-amp's pair was called weak-inversion while it runs near IC 2 to 4, RB was said to see U_T ln 4 where it sees about 2.4 U_T, and MLB was said to keep LIFT low-impedance, while only the loop holds LIFT.
