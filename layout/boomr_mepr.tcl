@@ -18,7 +18,7 @@ set inputs    {D 1 2 1 1 1 2 1 D}  ;# MI1 five fingers, MI2 two, dummies at the 
 set load      {w 4 l 2 nf 1}       ;# ML1, ML2, nfet_01v8_lvt
 set pull      {w 5 l 0.5 nf 2}     ;# MS, nfet_01v8
 set push      {w 10 l 1 nf 64}     ;# MLB, pfet_01v8, a dummy finger at each end
-set hold      {w 32 l 32}          ;# XCC, cap_mim_m3_1
+set hold      {w 40 l 40}          ;# XCC, cap_mim_m3_1
 
 # FLOORPLAN
 set well_gap 1.27      ;# n-well to n-well of another net
@@ -687,7 +687,7 @@ hwire m2 $track_pg [expr {$x - 0.2}] [expr {$capacitor_x1 - 0.4}] 0.4
 # centroid and every finger carries its current the same way. MI1's gates (A)
 # are contacted on top and MI2's (Z1) below. XCC stands to the right of MS,
 # over the filter and the channel, with its top plate on R and its bottom
-# plate on VSS. MLB has its own row right of MC.
+# plate on LIFT. MLB has its own row right of MC.
 set lift_y0 [expr {$tap_n - 11.5}]
 set track_low [expr {$lift_y0 + 0.7}]     ;# VSS, and VDD in the VDD well
 set track_tail [expr {$lift_y0 + 1.5}]
@@ -804,10 +804,10 @@ vwire m3 $column_out $y $track_lift
 via2 $column_out $track_lift
 
 # XCC: R reaches the top plate in m4 from an m3 island that keeps Magic's
-# 1.34 um from the capm. MS's VSS and the VSS rail meet the bottom plate in
-# m3 tabs, whose vias stay off the capm.
+# 1.34 um from the capm. The bottom plate meets the LIFT rail in an m3 tab
+# whose via stays off the capm.
 set island [expr {$pull_x1 + 0.8}]
-set hold_y0 [expr {$track_vss - 0.5 - [dict get $cells(hold) height]}]
+set hold_y0 [expr {$track_lift - 0.5 - [dict get $cells(hold) height]}]
 set xcc [place $cells(hold) [expr {$island + 1.8}] $hold_y0]
 hwire m2 $track_r [strip_x $ml2 0] [expr {$island + 0.2}] 0.3
 via2 $island $track_r
@@ -815,13 +815,33 @@ centred $island $track_r 0.32
 sky130::via3_draw
 rect m3 [expr {$island - 0.25}] [expr {$track_r - 0.3}] [expr {$island + 0.25}] [expr {$track_r + 0.3}]
 rect m4 [expr {$island - 0.25}] [expr {$track_r - 0.3}] [expr {[dict get $xcc x0] + 1.0}] [expr {$track_r + 0.3}]
-set x [expr {[dict get $xcc x0] - 0.5}]
-rect m3 [expr {$x - 0.3}] [expr {$track_low - 0.2}] [expr {[dict get $xcc x0] + 0.1}] [expr {$track_low + 0.2}]
-via2 $x $track_low
-hwire m2 $track_low [strip_x $ms 0] [expr {$x + 0.2}] 0.3
 set x [centre_x $xcc]
-rect m3 [expr {$x - 1.0}] [expr {[dict get $xcc y1] + 0.1}] [expr {$x + 1.0}] [expr {$track_vss + 0.2}]
-via2 $x $track_vss
+rect m3 [expr {$x - 1.0}] [expr {[dict get $xcc y1] + 0.1}] [expr {$x + 1.0}] [expr {$track_lift + 0.2}]
+via2 $x $track_lift
+
+# MS's sources reach the VSS rail by their own column between MS and the
+# island.
+set column_sink [expr {$island - 1.0}]
+hwire m2 $track_low [strip_x $ms 0] [expr {$column_sink + 0.2}] 0.3
+vwire m3 $column_sink $track_low $track_vss
+via2 $column_sink $track_low
+via2 $column_sink $track_vss
+
+# Z1 UNDER XCC
+# The bottom plate is on LIFT, so Z1 passes under it in m1 beneath a VSS
+# plate in m2 that spans the channel from the IBIAS track to the VDD rail,
+# and its m2 track is cut there. The underpass runs from left of MS's LIFT
+# column to 5 um beyond the plate's m3, which reaches 1.66 um right of the
+# capm, because Magic takes fringe capacitance over several um.
+set dive_left [expr {$column_out - 1.0}]
+set dive_right [expr {[dict get $xcc x1] + 1.66 + 5.0}]
+place_box [expr {$dive_left + 0.25}] [expr {$track_zc(1) - 0.2}] [expr {$dive_right - 0.25}] [expr {$track_zc(1) + 0.2}]
+erase m2
+hwire m1 $track_zc(1) [expr {$dive_left - 0.2}] [expr {$dive_right + 0.2}] 0.4
+via1 $dive_left $track_zc(1)
+via1 $dive_right $track_zc(1)
+rect m2 [expr {$dive_left + 0.6}] [expr {$track_ibias + 1.0}] [expr {$dive_right - 0.6}] [expr {$track_vdd - 0.7}]
+via2 $column_sink $track_zc(1)
 
 # BIAS SOURCE
 # MLB right of MC, gate bar on the PG track like the mirror row's, and a dummy

@@ -441,8 +441,8 @@ C {devices/lab_pin.sym} 320 1180 0 1 {name=l_MLB_d lab=LIFT}
 C {devices/lab_pin.sym} 280 1150 0 0 {name=l_MLB_g lab=PG}
 C {devices/lab_pin.sym} 320 1120 0 1 {name=l_MLB_s lab=VDD}
 C {devices/lab_pin.sym} 320 1150 0 1 {name=l_MLB_b lab=VDD}
-T {twice the PTAT current into LIFT: LIFT must stay low-impedance where the followers carry nanoamps (fast_hot, 10 Mohm), or the signal it picks up from the chain's wiring peaks the response} 340 1130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CC model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
+T {twice the PTAT current into LIFT, so that MS carries enough current for its gm to hold LIFT inside the loop where the followers carry nanoamps (fast_hot, 10 Mohm). MLB is a current source and holds nothing itself} 340 1130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 600 1500 0 0 {name=CC model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 600 1470 0 1 {name=l_cc_p lab=R}
-C {devices/lab_pin.sym} 600 1530 0 1 {name=l_cc_n lab=VSS}
-T {dominant pole of the lift loop, 2 pF} 640 1480 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 600 1530 0 1 {name=l_cc_n lab=LIFT}
+T {Miller capacitor of the lift loop, 3.1 pF from R to LIFT: the crossover is the input pair gm over CC, at most 3 kHz on 10 Mohm and 23 kHz on 1 Mohm, and above it MS holds LIFT as a diode} 640 1480 0 0 0.2 0.2 {}
