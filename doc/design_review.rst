@@ -251,7 +251,7 @@ The reworked element
 The element keeps its topology. Three things changed after the first cut:
 
 - N_f is 2 instead of 5 (MnB 100/0.5 against Mn 200/0.5). The offset n U_T ln N_f between Mn and MnB moves with the NMOS slope factor, so a small N_f keeps the process spread of R11 small. The distribution outputs went from 100/1 to 54/1 to keep R_T. That is 54 um^2 against the 80 um^2 of the plan's mismatch budget (R3). The mismatch row was run on it instead of the budget and gives 2.67 % at tt against 5 % (2.68 % at slow_cold and 2.51 % at fast_hot, doc/mismatch.md).
-- MnB's source and body and Mpd's gate sit on a shared net LIFT, with MnB in its own p-well. The pseudo mirror is referenced to LIFT, so V_GS(MnB) = V_SG(Mpd) whatever LIFT is. A slow loop in boomr_mepr (MT, MI1, MI2, ML1, ML2, MS, MLB and a 2 pF MIM capacitor) raises LIFT until element 1's Z sits n U_T ln 2.5 below A. Mpd then has about 0.36 V of V_SD on both ranges wherever Mpd's own V_SG is smaller than that (tt and fast_hot), and LIFT rests on VSS where it is larger (slow_cold). LIFT can only sink. MLB, a current source, feeds it twice the PTAT current, so that MS carries enough current for its transconductance to hold LIFT inside the loop where the followers carry nanoamps. MLB itself holds nothing.
+- MnB's source and body and Mpd's gate sit on a shared net LIFT, with MnB in its own p-well. The pseudo mirror is referenced to LIFT, so V_GS(MnB) = V_SG(Mpd) whatever LIFT is. A slow loop in boomr_mepr (MT, MI1, MI2, ML1, ML2, MS, MLB and a MIM capacitor, 2 pF to VSS then and a 3.1 pF Miller capacitor from R to LIFT since W12) raises LIFT until element 1's Z sits n U_T ln 2.5 below A. Mpd then has about 0.36 V of V_SD on both ranges wherever Mpd's own V_SG is smaller than that (tt and fast_hot), and LIFT rests on VSS where it is larger (slow_cold). LIFT can only sink. MLB, a current source, feeds it twice the PTAT current, so that MS carries enough current for its transconductance to hold LIFT inside the loop where the followers carry nanoamps. MLB itself holds nothing.
 - The bias line filter capacitor is held to VDD (F2).
 
 The split below is printed by the dc bench on the extracted chain (``signoff sim signoff/boomr.toml dc --samples 0`` at each corner). The chain law is R_T I_D / U_T, and the other three factors are R_REF, U_T / V_R and 1/M. Against tt the chain law moves +15.5 % and -7.0 % on 1 Mohm and +4.7 % and -6.1 % on 10 Mohm (slow_cold and fast_hot), inside the plan's +/-10 % except on 1 Mohm at slow_cold, where element 1's MnB has 21 mV (the bias window of R1). The first cut's chain law moved +22.5 % / -16.8 % and +16.7 % / -25.5 %.
@@ -628,3 +628,8 @@ The built channel's CI run and a diagnosis run on a scratch copy were reviewed b
      - records
      - Corrected in the schematics and this review. The ota bench prints the pair's inversion coefficient from a replica sweep (ic_pair 2.81 / 2.27 / 3.76). The distribution outputs at 54 um^2 against the plan's 80 um^2 are recorded under the reworked element.
      - ota bench (ic_pair)
+   * - W12
+     - The lift loop, with CC (2 pF) from R to VSS, had two high-impedance poles at R and LIFT and up to 72 dB of loop gain. On the extracted chain the liftloop bench gave pm10 42.8 deg at 62.8 kHz at tt, and pm1 17.1 deg at 623 kHz and pm10 3.7 deg at 82 kHz at fast_hot, above the 10 Mohm range's own bandwidth and near oscillation.
+     - near oscillation at fast_hot
+     - CC is a Miller capacitor from R to LIFT, 40 um by 40 um (about 3.1 pF), so the poles split, the crossover is the input pair's gm over CC, and above it MS holds LIFT like a diode. On the new extraction the margins are 88.7 to 92.6 deg and the crossovers 0.53 to 2.86 kHz on 10 Mohm and 10.5 to 22.0 kHz on 1 Mohm. peak1 at fast_hot fell from 0.78 to 0.85 dB to 0.53 to 0.77 dB, and the other ac, dc, bias, thd and startup figures moved by under 2 %. Our own rows lift_pm10, lift_fc10, lift_pm1 and lift_fc1 hold it, the 1 Mohm rows at tt and fast_hot, since at slow_cold on 1 Mohm LIFT rests on VSS and the loop does not act.
+     - liftloop bench in signoff/boomr_mepr.toml (rows lift_pm10, lift_fc10, lift_pm1, lift_fc1)

@@ -86,7 +86,7 @@ The function bench runs the top level from a 1 us supply ramp with reset held fo
 
 ## Layout of the chain
 
-`boomr_mepr` is drawn in Magic by `layout/boomr_mepr.tcl`, which places the kit's device generators and wires them by explicit paths. The cell is 715 um by 68 um.
+`boomr_mepr` is drawn in Magic by `layout/boomr_mepr.tcl`, which places the kit's device generators and wires them by explicit paths. The cell is 715 um by 77 um.
 
 ![boomr_mepr](doc/boomr_mepr.png)
 
@@ -95,7 +95,7 @@ The function bench runs the top level from a 1 us supply ramp with reset held fo
 - LIFT is kept away from the chain's signal nets, because whatever it picks up from them reaches every element. Its rail runs along the NMOS row between the VDD and VSS rails. In each element it rises on the outer dummy strip of MnB's right group and reaches Mpd's gate bar in metal 2 through the gap above the deep n-well, so no LIFT metal enters the pair row or passes over Mn. Two VSS plates in metal 2 cover Mpd's gates on either side of its Z track. The M and G columns come down beside Mpd, between its well and Mp1's, and M crosses Mpd in metal 3 above the G track.
 - The distribution mirror is one mirror-symmetric row of the halves of MR and MO1..MO8 with a dummy at each end. The bias filter and its capacitor MC sit beside it.
 - MLB, 64 fingers with a dummy tied to VDD at each end, is a row of its own right of MC, with its gate bar under the PG track like the mirror row's. Its drains meet LIFT below the gates and reach the rail through a column right of element 8's deep n-well.
-- The lift block is one row under the filter. ML1 and ML2 stand side by side with a dummy at each outer end. MI1 and MI2 share an n-well on TAIL and are interleaved finger by finger (dummy, 1 2 1 1 1 2 1, dummy), each finger an island turned the same way, so the two share a centroid. MT has its own n-well on VDD, and MS has a dummy at each end and stands right of element 1's deep n-well, so that LIFT rises from its drain to the rail clear of the NMOS row. A comes down from the left end of the pair row and Z1 from its channel track. XCC lies right of MS over the filter and the channel, and nothing under it uses metal 3 or via2.
+- The lift block is one row under the filter. ML1 and ML2 stand side by side with a dummy at each outer end. MI1 and MI2 share an n-well on TAIL and are interleaved finger by finger (dummy, 1 2 1 1 1 2 1, dummy), each finger an island turned the same way, so the two share a centroid. MT has its own n-well on VDD, and MS has a dummy at each end and stands right of element 1's deep n-well, so that LIFT rises from its drain to the rail clear of the NMOS row. A comes down from the left end of the pair row and Z1 from its channel track. XCC, the lift loop's 3.1 pF Miller capacitor (40 um by 40 um), lies right of MS over the filter and the channel, and nothing under it uses metal 3 or via2. Its bottom plate sits on LIFT and meets the rail from below through a metal 3 tab, and MS's sources reach VSS by a column of their own. Z1 crosses under XCC in metal 1, below a VSS plate in metal 2 that spans the channel from the IBIAS track to the VDD rail, so LIFT's coupling to Z1 stays at 7.3 fF.
 - Every size is a variable at the top of the script, and one procedure draws element k. A device is added to the element by giving its size a variable, making its cell with `device`, and placing and wiring it inside `element` in the free part of the slice.
 
 | p-well (each element) | area |
@@ -103,7 +103,7 @@ The function bench runs the top level from a 1 us supply ramp with reset held fo
 | Mn, on G | 193 um² |
 | MnB, two wells on LIFT | 174 um² |
 
-`signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and two benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The planted layout fault leaves out the deep n-well under each element's Mn and MnB.
+`signoff/boomr_mepr.toml` judges the drawn chain alone: DRC in the kit's KLayout deck and Magic's full rules, LVS through Magic and netgen, and three benches on the extracted netlist. The chain bench prints the ratio of the chain's resistance at the 10 Mohm and 1 Mohm bias currents, and the wells bench prints every junction well's capacitance from the extraction. The liftloop bench drives A and B with one ac source, so that no signal current flows in the chain and only the lift loop moves element 1's Z. The follow F = Z1/A is T/(1 + T), and the post script gives the lift loop's gain, phase margin and crossover on each range (our own rows lift_pm10, lift_fc10, lift_pm1 and lift_fc1). The planted layout fault leaves out the deep n-well under each element's Mn and MnB.
 
 ## Control block flow
 
@@ -261,7 +261,7 @@ The dc bench is kept short (about 65 s at tt), because the 30 mismatch samples o
 | logic | failures, the control block's testbench and reset test in Icarus (a command bench with no corners) |
 | flow | violations, slack_slow_ns and slack_fast_ns of the control block after the stock flow, and each corner's setup and hold slack (a command bench with no corners) |
 | model | tz_err_pct, the model's tz1_mohm and tz10_mohm against the transistors' tz1_check_mohm and tz10_check_mohm, vos_mv on both ranges, bw1_khz, bw10_khz, vout_min_v, vout_max_v, k2_1 to k7_10, and the fit's own figures (tz1_zero_mohm, fit1_rms_mv, fit1_top_na and rail1_na, the same for 10 Mohm) |
-| chain, wells | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, and each junction well's extracted capacitance |
+| chain, wells, liftloop | the drawn chain alone in `signoff/boomr_mepr.toml`: the chain's range ratio, each junction well's extracted capacitance, and the lift loop's gain, margin and crossover |
 | ptat | the PTAT block alone (currents, ratio, inversion, start-up). The row ptat_leak reads startup_leak_na, the start-up device's current after start-up |
 | window, element, mepr | block benches used while sizing; no row reads them. The window and element benches hold LIFT on VSS |
 | loopbias, pairlength, windowvariants, thdideal, compliance | block benches that repeat the design review's variant runs; no row reads them |

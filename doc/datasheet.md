@@ -108,7 +108,7 @@ The plots are drawn by `make datasheet`. It runs `make linearity` (the model fit
 
 ## Layout
 
-The element chain with its distribution mirror, bias filter and lift block is drawn in Magic by `layout/boomr_mepr.tcl` (715 um by 68 um). The op-amp, the PTAT reference and the feedback capacitors are simulated as schematics and not drawn.
+The element chain with its distribution mirror, bias filter and lift block is drawn in Magic by `layout/boomr_mepr.tcl` (715 um by 77 um). The op-amp, the PTAT reference and the feedback capacitors are simulated as schematics and not drawn.
 
 ![boomr_mepr](boomr_mepr.png)
 

@@ -255,3 +255,8 @@ Each entry is a failure met while building the channel, with its cause and the f
 - Seen: with the op-amp's input pair in an n-well on its tail, the psr bench still gives 3.3 dB at tt and -1.6 dB at fast_hot on 10 Mohm at 100 kHz (extracted chain), against 20 dB.
 - Cause: the op-amp's path now stands about 30 dB below the total, and the rest enters through the chain. Measured alone at fast_hot (diagnosis decks, each group on its own supply copy): the bias devices 1.4 dB, LIFT's wiring to VDD (282 fF) 8.4 dB, Mn's drains 15.0 dB, PG's wiring 16.2 dB and G's wiring 17.1 dB.
 - Fix: none yet. Mn's drains off VDD and a quieter bias line are the next steps, and G's and LIFT's wiring to VDD must shrink in the layout.
+
+## Lift loop near oscillation
+- Seen: the liftloop bench on the extracted chain gave pm1 17.1 deg at 623 kHz and pm10 3.7 deg at 82 kHz at fast_hot, and pm10 42.8 deg at tt. A diagnosis copy of the schematic with the loop broken at MS's gate agreed (8.5 to 10.7 deg on 10 Mohm at fast_hot).
+- Cause: R and LIFT were two high-impedance poles, with CC (2 pF) from R to VSS, and the loop gain reaches 72 dB at fast_hot, where the followers carry the least current.
+- Fix: CC as a Miller capacitor from R to LIFT, 40 um by 40 um (about 3.1 pF). The liftloop bench then gives 88.7 to 92.6 deg at 0.53 to 22 kHz. In the layout Z1 passes under the plate, now on LIFT, in metal 1 beneath a VSS plate, so LIFT's coupling to Z1 stays at 7.3 fF.
