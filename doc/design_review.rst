@@ -546,7 +546,7 @@ The model bench fits the real-number model at each corner and compares it with a
    * - M3
      - An offset that every part shares passes the offset row, which judges the spread about the mean. An op-amp degeneration resistor RS4 drawn 13 um long against RS3's 11 um gives -6.2 to -8.7 mV at the three corners.
      - systematic offset unguarded
-     - Our own row offset_systematic holds vos_mv from the model bench within 1 mV on both ranges at every corner (worst 0.43 mV, slow_cold), and the planted fault unmatched_degeneration draws RS4 at 13 um.
+     - Our own row offset_systematic holds vos_mv from the model bench within 1 mV on both ranges at every corner (worst 0.43 mV, slow_cold), and the planted fault unmatched_degeneration draws RS4 at 13 um (20 um against 18 um since the op-amp's rework in W9, -4.1 to -4.2 mV at tt).
      - row offset_systematic; fault unmatched_degeneration
    * - M4
      - The fit first kept ramp points where IN sat within 0.5 mV of VREF. The op-amp's offset moves IN by as much, so the faulty copy stopped the bench ("the ramp has no positive current") instead of being judged, as any mismatch sample beyond 0.5 mV would have.

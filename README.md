@@ -162,7 +162,7 @@ The defaults are the nominal channel. The model bench, the command `tclsh model/
 - The fit takes the points where the loop holds IN within 0.5 mV of its level at zero input, at least 100 us after any departure, in both directions. The ramp lags by about 0.3 nA on 10 Mohm, and the two directions cancel it. A fitted transfer that turns down before the top rail stops the bench.
 - The parameters go to the override list `boomr_model_fit.svh` in the run folder. Icarus then settles the model at the specification's currents (`model/check_tb.sv`), and the bench prints tz_err_pct against a separate transistor run at those currents (`model/check.spice`).
 
-The bench takes about two minutes of CPU at each corner, most of it in the three operating points of the channel pair, which take about 20 s each. Our own row offset_systematic holds the offset at zero input (vos_mv, both ranges) within 1 mV, because the offset row judges only the spread under mismatch. The planted fault `tests/faults/unmatched_degeneration.patch` draws the op-amp's RS4 13 um long instead of 11 um, which moves vos_mv to between -6.2 and -8.7 mV at the three corners.
+The bench takes about two minutes of CPU at each corner, most of it in the three operating points of the channel pair, which take about 20 s each. Our own row offset_systematic holds the offset at zero input (vos_mv, both ranges) within 1 mV, because the offset row judges only the spread under mismatch. The planted fault `tests/faults/unmatched_degeneration.patch` draws the op-amp's RS4 20 um long instead of 18 um, which moves vos_mv to -4.1 to -4.2 mV at tt (model bench on a patched copy; the first op-amp's fault, 13 um against 11 um, gave -6.2 to -8.7 mV at the three corners).
 
 In the runs of `make linearity` at 2b08b41 (model bench, boomr_mepr extracted and the rest schematic) the model's DC transimpedance lies within 0.20 % of the transistors' at tt, 0.27 % at slow_cold and 0.23 % at fast_hot. Its THD at the THD row's drive is 3.30, 3.94 and 2.89 % against 3.18, 3.67 and 3.20 % from the thd bench on the transistors.
 
@@ -212,7 +212,7 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
 
-Every row that is not met is listed with its reason in `signoff/pending`, which also lists the tool rows and the misses at the crossings. Four planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by our own row ota_pm, the op-amp alone as a unity-gain buffer, whose bench takes 6 s against 6 minutes for the loop bench), an op-amp degeneration resistor drawn 13 um long instead of 11 um (caught by our own row offset_systematic from the model bench), and the control block's `ready` taken from its registered flag alone, so that it stays high for two to three clocks after RANGE moves (caught by the logic row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, the model's linearity records in `doc/linearity.md`, and the failures met on the way in `doc/failures.md`.
+Every row that is not met is listed with its reason in `signoff/pending`, which also lists the tool rows and the misses at the crossings. Four planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by our own row ota_pm, the op-amp alone as a unity-gain buffer, whose bench takes 6 s against 6 minutes for the loop bench), an op-amp degeneration resistor drawn 20 um long instead of 18 um (caught by our own row offset_systematic from the model bench), and the control block's `ready` taken from its registered flag alone, so that it stays high for two to three clocks after RANGE moves (caught by the logic row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, the model's linearity records in `doc/linearity.md`, and the failures met on the way in `doc/failures.md`.
 
 ## Use
 
