@@ -622,7 +622,7 @@ The built channel's CI run and a diagnosis run on a scratch copy were reviewed b
      - The input noise rose from 72.8 to 91.9 fA/rtHz at tt. Per-device .noise at 10 kHz (schematic): the lift loop adds 43.9 fA/rtHz (ML1, ML2, MI1, MI2 and MS give about 63 % of the added power), and Mpd and the distribution mirrors about 11 % each, as both carry more current since the lift took twice the PTAT current. The op-amp gives about 20 fA/rtHz, and removing its noise entirely would leave 90.7.
      - stretch row noise
      - Not fixed. The noise lies in boomr_mepr's lift loop, whose compensation was reworked in this pass (W12) without a change in its devices' sizes.
-     - noise bench (stretch row noise, 92.9 fA/rtHz at tt after the op-amp's rework)
+     - noise bench (stretch row noise): 92.9 fA/rtHz at tt after the op-amp's rework, and 78.4 fA/rtHz in the CI run at 615b59c once the lift loop's crossover had moved from 63 kHz to 2.4 kHz (W12). That fall was not analysed device by device
    * - W11
      - Comments disagreed with the circuit: the op-amp's pair was called weak-inversion while it runs near IC 2 to 4, RB was said to see U_T ln 4 where it sees about 2.4 U_T, and MLB was said to keep LIFT low-impedance, while only the loop holds LIFT.
      - records

@@ -176,41 +176,44 @@ All figures below come from one `signoff run signoff/boomr.toml`, whose commit t
 
 | row | limit | tt | slow_cold | fast_hot | bench | netlist | commit |
 |---|---|---|---|---|---|---|---|
-| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.986 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7629 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| tz10_mismatch | <= 0.05 | 0.02673 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| offset | <= 2.5 mV | 0.9402 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | b863b6c |
-| bw1 | >= 150 kHz | 268.8 to 307.8 | 187.2 to 213.1 | 464.9 to 581.2 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| bw10 | >= 15 kHz | 19.66 to 29.76 | 18.26 to 18.86 | 47.16 to 68.53 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| peak1 | <= 1.0 dB | 0 | 0.000658 to 3.063 | 0.78 to 0.8505 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| pm1 | >= 45 deg | 71.86 to 86 | 78.73 to 91.42 | 79.86 to 84.19 | loop | boomr_mepr extracted, the rest schematic | b863b6c |
-| pm10 | >= 45 deg | 87.88 | 88.72 to 88.88 | 87.39 to 87.4 | loop | boomr_mepr extracted, the rest schematic | b863b6c |
-| thd10 | <= 0.5 % | 3.182 | 3.672 | 3.201 | thd | boomr_mepr extracted, the rest schematic | b863b6c |
-| power1 | <= 1.5 mW | 0.255 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | b863b6c |
-| startup | <= 5000 us | 1182 to 1930 | 1302 to 2704 | 1031 to 2376 | startup | boomr_mepr extracted, the rest schematic | b863b6c |
-| function_typical | <= 30 % | 6.368 | tt only | tt only | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | b863b6c |
-| function | <= 30 % | 6.368 | 21.51 | 23.71 | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | b863b6c |
-| model | <= 3 % | 0.1974 | 0.2689 | 0.2297 | model | model against boomr_mepr extracted, the rest schematic | b863b6c |
-| logic | <= 0 | 0 | tt only | tt only | logic | control block RTL with the model, in Icarus | b863b6c |
-| flow_violations | <= 0 | 0 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
-| flow_slack_slow | >= 0 ns | 0.2596 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
-| flow_slack_fast | >= 0 ns | 0.1088 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
-| noise | <= 65 fA/rtHz (stretch) | 91.94 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | b863b6c |
-| tempco | <= 600 ppm/K (stretch) | 1694 to 1828 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | b863b6c |
-| window_mnb | >= 3 | 3.385 | 0.8716 | 3.166 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| startup_swings | <= 8 | 0 to 2 | 0 to 2 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | b863b6c |
-| ota_startup | >= 1 | 1 | 1 | 1 | ota | boomr_mepr extracted, the rest schematic | b863b6c |
-| psr | >= 20 dB | -6.49 to 22.62 | -3.725 to 27.37 | -7.831 to 24.39 | psr | boomr_mepr extracted, the rest schematic | b863b6c |
-| offset_systematic | >= -1.0, <= 1.0 mV | 0.1538 to 0.2702 | 0.2824 to 0.4323 | -0.07111 to 0.03419 | model | model against boomr_mepr extracted, the rest schematic | b863b6c |
+| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.985 | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7628 | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| tz10_mismatch | <= 0.05 | 0.01914 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| offset | <= 2.5 mV | 1.146 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | 615b59c |
+| bw1 | >= 150 kHz | 254.9 to 305.2 | 179.7 to 215.1 | 461.9 to 574.8 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| bw10 | >= 15 kHz | 19.26 to 28.81 | 18.2 to 18.72 | 46.35 to 64.42 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| peak1 | <= 1.0 dB | 0.0004437 to 0.0005923 | 0.0006511 to 2.794 | 0.2952 to 0.5987 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| peak10 | <= 1.0 dB | 0 | 0.0006552 to 0.004292 | 0 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| pm1 | >= 45 deg | 76.8 to 88.93 | 81.38 to 90.45 | 80.21 to 87.27 | loop | boomr_mepr extracted, the rest schematic | 615b59c |
+| pm10 | >= 45 deg | 87.92 to 87.96 | 88.41 to 88.48 | 87.71 to 87.74 | loop | boomr_mepr extracted, the rest schematic | 615b59c |
+| thd10 | <= 0.5 % | 3.18 | 3.65 | 3.2 | thd | boomr_mepr extracted, the rest schematic | 615b59c |
+| power1 | <= 1.5 mW | 0.2552 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | 615b59c |
+| startup | <= 5000 us | 1232 to 2167 | 1334 to 2561 | 1051 to 1850 | startup | boomr_mepr extracted, the rest schematic | 615b59c |
+| function_typical | <= 30 % | 6.372 | tt only | tt only | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | 615b59c |
+| function | <= 30 % | 6.372 | 21.52 | 23.72 | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | 615b59c |
+| model | <= 3 % | 0.1695 | 0.2751 | 0.1898 | model | model against boomr_mepr extracted, the rest schematic | 615b59c |
+| logic | <= 0 | 0 | tt only | tt only | logic | control block RTL with the model, in Icarus | 615b59c |
+| flow_violations | <= 0 | 0 | tt only | tt only | flow | control block routed by the stock flow | 615b59c |
+| flow_slack_slow | >= 0 ns | 0.2596 | tt only | tt only | flow | control block routed by the stock flow | 615b59c |
+| flow_slack_fast | >= 0 ns | 0.1088 | tt only | tt only | flow | control block routed by the stock flow | 615b59c |
+| noise | <= 65 fA/rtHz (stretch) | 78.38 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | 615b59c |
+| tempco | <= 600 ppm/K (stretch) | 1694 to 1827 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | 615b59c |
+| window_mnb | >= 3 | 3.385 | 0.8699 | 3.166 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| startup_swings | <= 8 | 0 to 1 | 0 to 1 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | 615b59c |
+| startup_target | <= 30 % | 1.293 to 6.264 | 26.45 to 35.39 | 13.66 to 19.81 | startup | boomr_mepr extracted, the rest schematic | 615b59c |
+| ptat_leak | <= 0.2 nA | 0.001089 | 0.0008085 | 0.003174 | ptat | schematic | 615b59c |
+| ota_startup | >= 1 | 1 | 1 | 1 | otastart | schematic | 615b59c |
+| ota_pm | >= 45 deg | 69.69 | 74.22 | 64.51 | ota | schematic | 615b59c |
+| psr | >= 20 dB | 7.872 to 24.82 | 15.45 to 32.2 | 5.696 to 24.98 | psr | boomr_mepr extracted, the rest schematic | 615b59c |
+| offset_systematic | >= -1.0, <= 1.0 mV | 0.07023 to 0.1864 | 0.191 to 0.342 | -0.2264 to -0.1202 | model | model against boomr_mepr extracted, the rest schematic | 615b59c |
 
 <!-- end of results -->
 
-The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), and every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), both on the extraction.
+The drawn chain's own configuration, `signoff/boomr_mepr.toml`, gives the chain's range ratio from the chain bench as 10.24 at tt, 9.26 at slow_cold and 10.28 at fast_hot (limit 9.5 to 10.5), every junction well at 84.5 fF to the supplies from the wells bench (our own limit 100 fF), and the lift loop's margins from the liftloop bench as 89.5 / 92.6 / 88.7 deg on 10 Mohm at 2.40 / 0.53 / 2.86 kHz, and 90.8 / 88.9 deg on 1 Mohm at 10.5 / 22.0 kHz at tt and fast_hot (our own limits 60 deg, 5 kHz and 50 kHz), all on the extraction in the same CI run at 615b59c.
 
 Every row that is not met is listed with its reason in `signoff/pending`, which also lists the tool rows and the misses at the crossings. Four planted faults are built: a deep n-well left out of the layout script (caught by LVS of the drawn chain), an op-amp Miller capacitor drawn a tenth of its size (caught by our own row ota_pm, the op-amp alone as a unity-gain buffer, whose bench takes 6 s against 6 minutes for the loop bench), an op-amp degeneration resistor drawn 20 um long instead of 18 um (caught by our own row offset_systematic from the model bench), and the control block's `ready` taken from its registered flag alone, so that it stays high for two to three clocks after RANGE moves (caught by the logic row). The plan review, the review of the first cut and the attempts on every row still missed are in `doc/design_review.rst`, the crossings and the corner mismatch runs in `doc/crossings.md` and `doc/mismatch.md`, the model's linearity records in `doc/linearity.md`, and the failures met on the way in `doc/failures.md`.
 
@@ -231,6 +234,8 @@ Every row that is not met is listed with its reason in `signoff/pending`, which 
 | `make linearity` | fits the model at tt, slow_cold and fast_hot, runs the thd bench beside it and the linearity records on the model, outside CI, and writes `doc/linearity.md` |
 | `make cosim` | compiles the control block for the top level's d_cosim instance into `build/cosim/` |
 | `make datasheet` | runs `make linearity` and the curves bench at tt, and draws the datasheet's plots into `doc/plots` with gnuplot (installed from the distribution's packages if missing) |
+
+`.ci/run` on a clean clone at 615b59c (CI=true, an empty HOME, 8 cores) took 22 min 14 s of wall time and 112 minutes of CPU. `signoff run` on `signoff/boomr.toml` spent 1079 s on its rows and 174 s on its three faults, and the drawn chain's configuration took about 2 minutes.
 
 The project needs these tools on the PATH: xschem, ngspice, magic, Icarus Verilog (iverilog and vvp), tclsh with tcllib, make, and `signoff`, the sign-off command of this machine, openroad and yosys with OpenROAD-flow-scripts at `FLOW_HOME` for the control block, KLayout for the pictures, and gnuplot for the datasheet's plots only. `signoff run` ends with one verdict line, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every failure is on `signoff/pending`. The kit is found through `PDK_ROOT`.
 

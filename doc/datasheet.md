@@ -44,51 +44,57 @@ Every figure below comes from one `signoff run signoff/boomr.toml` at the commit
 
 | row | limit | tt | slow_cold | fast_hot | bench | netlist | commit |
 |---|---|---|---|---|---|---|---|
-| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.986 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7629 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| tz10_mismatch | <= 0.05 | 0.02673 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| offset | <= 2.5 mV | 0.9402 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | b863b6c |
-| bw1 | >= 150 kHz | 268.8 to 307.8 | 187.2 to 213.1 | 464.9 to 581.2 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| bw10 | >= 15 kHz | 19.66 to 29.76 | 18.26 to 18.86 | 47.16 to 68.53 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| peak1 | <= 1.0 dB | 0 | 0.000658 to 3.063 | 0.78 to 0.8505 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| peak10 | <= 1.0 dB | 0 | 0 | 0 | ac | boomr_mepr extracted, the rest schematic | b863b6c |
-| pm1 | >= 45 deg | 71.86 to 86 | 78.73 to 91.42 | 79.86 to 84.19 | loop | boomr_mepr extracted, the rest schematic | b863b6c |
-| pm10 | >= 45 deg | 87.88 | 88.72 to 88.88 | 87.39 to 87.4 | loop | boomr_mepr extracted, the rest schematic | b863b6c |
-| thd10 | <= 0.5 % | 3.182 | 3.672 | 3.201 | thd | boomr_mepr extracted, the rest schematic | b863b6c |
-| power1 | <= 1.5 mW | 0.255 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | b863b6c |
-| startup | <= 5000 us | 1182 to 1930 | 1302 to 2704 | 1031 to 2376 | startup | boomr_mepr extracted, the rest schematic | b863b6c |
-| function_typical | <= 30 % | 6.368 | tt only | tt only | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | b863b6c |
-| function | <= 30 % | 6.368 | 21.51 | 23.71 | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | b863b6c |
-| model | <= 3 % | 0.1974 | 0.2689 | 0.2297 | model | model against boomr_mepr extracted, the rest schematic | b863b6c |
-| logic | <= 0 | 0 | tt only | tt only | logic | control block RTL with the model, in Icarus | b863b6c |
-| flow_violations | <= 0 | 0 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
-| flow_slack_slow | >= 0 ns | 0.2596 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
-| flow_slack_fast | >= 0 ns | 0.1088 | tt only | tt only | flow | control block routed by the stock flow | b863b6c |
-| noise | <= 65 fA/rtHz (stretch) | 91.94 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | b863b6c |
-| tempco | <= 600 ppm/K (stretch) | 1694 to 1828 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | b863b6c |
-| window_mnb | >= 3 | 3.385 | 0.8716 | 3.166 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | dc | boomr_mepr extracted, the rest schematic | b863b6c |
-| startup_swings | <= 8 | 0 to 2 | 0 to 2 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | b863b6c |
-| ota_startup | >= 1 | 1 | 1 | 1 | ota | boomr_mepr extracted, the rest schematic | b863b6c |
-| psr | >= 20 dB | -6.49 to 22.62 | -3.725 to 27.37 | -7.831 to 24.39 | psr | boomr_mepr extracted, the rest schematic | b863b6c |
-| offset_systematic | >= -1.0, <= 1.0 mV | 0.1538 to 0.2702 | 0.2824 to 0.4323 | -0.07111 to 0.03419 | model | model against boomr_mepr extracted, the rest schematic | b863b6c |
+| tz10 | >= 7.0, <= 13.0 Mohm | 9.693 | 11.35 | 7.985 | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| tz1 | >= 0.7, <= 1.3 Mohm | 0.9363 | 1.215 | 0.7628 | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| range_ratio | >= 9.5, <= 10.5 | 10.35 | 9.343 | 10.47 | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| tz10_mismatch | <= 0.05 | 0.01914 | tt only | tt only | dc | boomr_mepr extracted, the rest schematic | 615b59c |
+| offset | <= 2.5 mV | 1.146 | tt only | tt only | offset | boomr_mepr extracted, the rest schematic | 615b59c |
+| bw1 | >= 150 kHz | 254.9 to 305.2 | 179.7 to 215.1 | 461.9 to 574.8 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| bw10 | >= 15 kHz | 19.26 to 28.81 | 18.2 to 18.72 | 46.35 to 64.42 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| peak1 | <= 1.0 dB | 0.0004437 to 0.0005923 | 0.0006511 to 2.794 | 0.2952 to 0.5987 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| peak10 | <= 1.0 dB | 0 | 0.0006552 to 0.004292 | 0 | ac | boomr_mepr extracted, the rest schematic | 615b59c |
+| pm1 | >= 45 deg | 76.8 to 88.93 | 81.38 to 90.45 | 80.21 to 87.27 | loop | boomr_mepr extracted, the rest schematic | 615b59c |
+| pm10 | >= 45 deg | 87.92 to 87.96 | 88.41 to 88.48 | 87.71 to 87.74 | loop | boomr_mepr extracted, the rest schematic | 615b59c |
+| thd10 | <= 0.5 % | 3.18 | 3.65 | 3.2 | thd | boomr_mepr extracted, the rest schematic | 615b59c |
+| power1 | <= 1.5 mW | 0.2552 | tt only | tt only | power | boomr_mepr extracted, the rest schematic | 615b59c |
+| startup | <= 5000 us | 1232 to 2167 | 1334 to 2561 | 1051 to 1850 | startup | boomr_mepr extracted, the rest schematic | 615b59c |
+| function_typical | <= 30 % | 6.372 | tt only | tt only | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | 615b59c |
+| function | <= 30 % | 6.372 | 21.52 | 23.72 | function | top level with the control block in Icarus, boomr_mepr extracted, the rest schematic | 615b59c |
+| model | <= 3 % | 0.1695 | 0.2751 | 0.1898 | model | model against boomr_mepr extracted, the rest schematic | 615b59c |
+| logic | <= 0 | 0 | tt only | tt only | logic | control block RTL with the model, in Icarus | 615b59c |
+| flow_violations | <= 0 | 0 | tt only | tt only | flow | control block routed by the stock flow | 615b59c |
+| flow_slack_slow | >= 0 ns | 0.2596 | tt only | tt only | flow | control block routed by the stock flow | 615b59c |
+| flow_slack_fast | >= 0 ns | 0.1088 | tt only | tt only | flow | control block routed by the stock flow | 615b59c |
+| noise | <= 65 fA/rtHz (stretch) | 78.38 | tt only | tt only | noise | boomr_mepr extracted, the rest schematic | 615b59c |
+| tempco | <= 600 ppm/K (stretch) | 1694 to 1827 | 1973 to 2930 | 1298 to 1728 | tempco | boomr_mepr extracted, the rest schematic | 615b59c |
+| window_mnb | >= 3 | 3.385 | 0.8699 | 3.166 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| window_mpd | >= 3 | 14.28 | 15.82 | 12.37 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| follower | >= 1.5 nA | 19.1 | 196.5 | 2.579 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| ic_bias | <= 0.1 | 0.04855 | 0.04384 | 0.05538 | bias | boomr_mepr extracted, the rest schematic | 615b59c |
+| startup_swings | <= 8 | 0 to 1 | 0 to 1 | 0 to 5 | startup | boomr_mepr extracted, the rest schematic | 615b59c |
+| startup_target | <= 30 % | 1.293 to 6.264 | 26.45 to 35.39 | 13.66 to 19.81 | startup | boomr_mepr extracted, the rest schematic | 615b59c |
+| ptat_leak | <= 0.2 nA | 0.001089 | 0.0008085 | 0.003174 | ptat | schematic | 615b59c |
+| ota_startup | >= 1 | 1 | 1 | 1 | otastart | schematic | 615b59c |
+| ota_pm | >= 45 deg | 69.69 | 74.22 | 64.51 | ota | schematic | 615b59c |
+| psr | >= 20 dB | 7.872 to 24.82 | 15.45 to 32.2 | 5.696 to 24.98 | psr | boomr_mepr extracted, the rest schematic | 615b59c |
+| offset_systematic | >= -1.0, <= 1.0 mV | 0.07023 to 0.1864 | 0.191 to 0.342 | -0.2264 to -0.1202 | model | model against boomr_mepr extracted, the rest schematic | 615b59c |
 
 <!-- end of results -->
 
-Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause and three recorded attempts. In the same run they are:
+Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause. Every one but startup_target, which is new, has three or more recorded attempts. In the same run they are:
 
 | row | limit | worst figure | cause |
 |---|---|---|---|
 | range_ratio | 9.5 to 10.5 | 9.34 at slow_cold | the lift of Mpd's gate rests on VSS on 1 Mohm |
-| peak1 | at most 1 dB | 3.06 dB at slow_cold, 50 nA | the starved elements at the input end of the chain |
-| thd10 | at most 0.5 % | 3.67 % at slow_cold (3.18 % at tt) | the drain dependence of Mn and MnB |
-| psr | at least 20 dB | -7.8 dB at fast_hot, 10 Mohm, 100 kHz | the op-amp's input well and the chain's Mn drains |
+| peak1 | at most 1 dB | 2.79 dB at slow_cold, 50 nA | the starved elements at the input end of the chain and the ladder's lag on the extraction |
+| thd10 | at most 0.5 % | 3.65 % at slow_cold (3.18 % at tt) | the drain dependence of Mn and MnB, over an element law that alone gives 0.54 to 0.74 % at tt and slow_cold |
+| psr | at least 20 dB | 5.7 dB at fast_hot, 10 Mohm, 100 kHz | the chain's Mn drains, bias line and wiring to VDD |
 | window_mnb | at least 3 U_T | 0.87 U_T at slow_cold | the bias window at the input end on 1 Mohm |
+| startup_target | at most 30 % | 35.4 % at slow_cold | the settled OUT is the secant from zero input, above the 5 to 45 nA slope |
 
-The stretch rows gate nothing: the input noise is 91.9 fA/rtHz at tt against 65, and the temperature coefficient reaches 2930 ppm/K at slow_cold against 600.
+The drawn chain alone gives a range ratio of 9.26 at slow_cold against 9.5 (chain bench), for the same cause as range_ratio.
+
+The stretch rows gate nothing: the input noise is 78.4 fA/rtHz at tt against 65, and the temperature coefficient reaches 2930 ppm/K at slow_cold against 600.
 
 ## Curves
 
