@@ -73,6 +73,10 @@ test netlist-garbled {a cells file without signoff's first line fails} -body {
     cells_netlist [bench_cells [file join $cases netlist_garbled] dc]
 } -returnCodes error -match glob -result {*does not start as signoff's cells.spice*}
 
+test csv-unknown-row {a row that no configuration holds fails} -body {
+    csv_values [file join $cases crossings_unknown]
+} -returnCodes error -match glob -result {*row no_such_row that no configuration holds*}
+
 test csv-garbled {a value that is not a number fails} -body {
     csv_values [file join $cases crossings_garbled]
 } -returnCodes error -match glob -result {*gives bw1 the value 'nan'*}

@@ -6,8 +6,8 @@ CI judges mismatch at tt only. Here we run the same 30 fixed-seed samples of the
 
 | row | limit | unit | bench | netlist | statistic | slow_cold | fast_hot |
 |---|---|---|---|---|---|---|---|
-| tz10_mismatch | at most 0.05 |  | dc | boomr_mepr extracted, the rest schematic | sigma/mean of 30 samples | 0.02683 | 0.0251 |
-| offset | at most 2.5 | mV | offset | boomr_mepr extracted, the rest schematic | sigma of 30 samples | 0.8886 | 1.036 |
+| tz10_mismatch | at most 0.05 |  | dc | boomr_mepr extracted, the rest schematic | sigma/mean of 30 samples | 0.01897 | 0.01826 |
+| offset | at most 2.5 | mV | offset | boomr_mepr extracted, the rest schematic | sigma of 30 samples | 1.152 | 1.15 |
 
 ## Misses and failures
 
