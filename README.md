@@ -164,7 +164,7 @@ The defaults are the nominal channel. The model bench, the command `tclsh model/
 
 The bench takes about two minutes of CPU at each corner, most of it in the three operating points of the channel pair, which take about 20 s each. Our own row offset_systematic holds the offset at zero input (vos_mv, both ranges) within 1 mV, because the offset row judges only the spread under mismatch. The planted fault `tests/faults/unmatched_degeneration.patch` draws the op-amp's RS4 20 um long instead of 18 um, which moves vos_mv to -4.1 to -4.2 mV at tt (model bench on a patched copy; the first op-amp's fault, 13 um against 11 um, gave -6.2 to -8.7 mV at the three corners).
 
-In the runs of `make linearity` at a7b1d8e (model bench, boomr_mepr extracted and the rest schematic) the model's DC transimpedance lies within 0.17 % of the transistors' at tt, 0.28 % at slow_cold and 0.19 % at fast_hot. Its THD at the THD row's drive is 3.29, 3.98 and 2.90 % against 3.18, 3.65 and 3.20 % from the thd bench on the transistors.
+In the runs of `make linearity` at faf1e0f (model bench, boomr_mepr extracted and the rest schematic) the model's DC transimpedance lies within 0.17 % of the transistors' at tt, 0.28 % at slow_cold and 0.19 % at fast_hot. Its THD at the THD row's drive is 3.29, 3.98 and 2.90 % against 3.18, 3.65 and 3.20 % from the thd bench on the transistors.
 
 `make linearity` runs the model and thd benches at each sign-off corner outside CI and writes `doc/linearity.md`: the fitted parameters, the DC transimpedance against the transistors, THD against amplitude on both ranges, the model's THD at the specification's point beside the thd bench's, and the transfer to the rails. The curves and sweeps go to `build/linearity/`. `tclsh model/linearity.tcl document` rewrites the document from those runs.
 
