@@ -601,7 +601,7 @@ The built channel's CI run and a diagnosis run on a scratch copy were reviewed b
    * - W6
      - CI took 38 min against the 30 min aimed at. The 30 mismatch samples of tz10_mismatch ran the whole dc bench (163 s each), and the Miller capacitor's fault reran the loop bench (about 6 min and 2.6 GB a corner).
      - CI time
-     - The dc bench keeps only the transimpedance, with both channels on one drive so that one dc sweep of two points solves them (65 s). The window, inversion and split figures moved to the bias bench, which runs at the three corners only. The Miller capacitor's fault is aimed at our own row ota_pm from the ota bench (6 s).
+     - The dc bench keeps only the transimpedance, with both channels on one drive so that one dc sweep of two points solves them (65 s). The window, inversion and split figures moved to the bias bench, which runs at the three corners only. The Miller capacitor's fault is aimed at our own row ota_pm from the ota bench (6 s). The old dc deck and the new one give the same tz10_mismatch on the same netlists (0.01914 at tt over the 30 samples, a scratch configuration run outside CI). The row moved from 0.0267 to 0.0191 with the op-amp's rework, which changed the op-amp's devices and so, we expect, the order in which the samples' draws reach the chain. This was not separated further.
      - dc and bias benches; fault small_miller_cap on row ota_pm; .ci/run on a clean clone at 615b59c took 22 min 14 s of wall time and 112 CPU-minutes on 8 cores, the faults 174 s
    * - W7
      - The pending row on signoff's probe mapping stood although the workaround served and nothing failed under it. The README's netlist column was written from configuration keys, not from what each run simulated.
