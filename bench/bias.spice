@@ -106,7 +106,7 @@ BZ10_8 z10_8 0 v=v(xchain10.z8)
 * REPLICAS OF CHAIN DEVICES
 * Each element's follower, sink, diode and mirror output, and the distribution
 * reference, at the copied voltages, so that no current is read inside the
-* extracted chain. The lines are the schematic's, and the dc post script stops
+* extracted chain. The lines are the schematic's, and the bias post script stops
 * the run when one differs from the chain's netlist. On the extraction at
 * slow_cold and fast_hot, replicas that carry one current in the chain (Mpd and
 * MO, Mn and MnB) differ by up to 1.1 %, so a replica current is good to about
@@ -147,7 +147,7 @@ XREFERENCE10 ibias_copy10 ibias_copy10 vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=320
 
 * I_SPEC REPLICAS
 * One replica for each device role, with that role's model and length and
-* W = 10 um. The dc post script stops the run when a chain role's model or L
+* W = 10 um. The bias post script stops the run when a chain role's model or L
 * differs from its replica, and the control section withholds the inversion
 * figures when the PTAT core's length does. NMOS gates and PMOS sources follow
 * the ramp, and every drain sits 0.5 V from its source.

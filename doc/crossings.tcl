@@ -155,24 +155,23 @@ proc console_figures {log benches} {
     return $result
 }
 
-proc netlist_kind {folder} {
-    set kinds {}
-    foreach path [glob -nocomplain -directory [file join $folder netlists] *.spice] {
-        # CELL.KIND.spice for a kit or schematic netlist, CELL.spice for an extraction
-        set parts [split [file tail $path] .]
-        if {[llength $parts] == 2} {
-            set kind "[lindex $parts 0] extracted"
-        } else {
-            set kind [lindex $parts end-1]
+# Netlist of each bench of one run, or "unknown" where a bench left no cells
+proc bench_netlists {folder benches} {
+    set netlists [dict create]
+    foreach bench $benches {
+        if {[catch {cells_netlist [bench_cells $folder $bench]} netlist]} {
+            set netlist unknown
         }
-        if {$kind ni $kinds} {
-            lappend kinds $kind
-        }
+        dict set netlists $bench $netlist
     }
-    if {[llength $kinds] == 0} {
-        return "unknown"
+    return $netlists
+}
+
+proc bench_netlist {run bench} {
+    if {[dict exists $run netlists $bench]} {
+        return [dict get $run netlists $bench]
     }
-    return [join [lsort $kinds] ", "]
+    return unknown
 }
 
 proc shown {value} {
@@ -195,13 +194,13 @@ proc crossings_document {benches} {
         set name [dict get $corner name]
         set folder [file join $root build crossings $name]
         set log [file join $root build crossings $name.log]
-        set run [dict create table {} values {} figures {} netlist unknown status ""]
+        set run [dict create table {} values {} figures {} netlists {} status ""]
         if {[catch {
             dict set run status [string trim [read_file [file join $root build crossings $name.status]]]
             dict set run figures [console_figures $log $benches]
             dict set run table [table_rows $folder]
             dict set run values [csv_values $folder]
-            dict set run netlist [netlist_kind $folder]
+            dict set run netlists [bench_netlists $folder $benches]
         } message]} {
             lappend failures "$name: the run could not be read ($message)"
         }
@@ -263,7 +262,7 @@ proc crossings_document {benches} {
                     lappend failures "$name at $corner_name: $status"
                 } elseif {[string match "missed*" $status]} {
                     set cell "**[shown $worst] missed**"
-                    lappend misses "$name at $corner_name: [string trim "[shown $worst] $row_unit"] against $row_limit ([dict get $row bench] bench; netlists: [dict get $run netlist])"
+                    lappend misses "$name at $corner_name: [string trim "[shown $worst] $row_unit"] against $row_limit ([dict get $row bench] bench; netlist: [bench_netlist $run [dict get $row bench]])"
                 } elseif {[string match "met*" $status]} {
                     set cell [shown $worst]
                 } else {
@@ -301,7 +300,7 @@ proc crossings_document {benches} {
         }
         set netlists {}
         foreach corner $corners {
-            set kind [dict get [dict get $runs [dict get $corner name]] netlist]
+            set kind [bench_netlist [dict get $runs [dict get $corner name]] $bench]
             if {$kind ni $netlists} {lappend netlists $kind}
         }
         append text "Netlist: [join $netlists {, }].\n\n"

@@ -111,7 +111,7 @@ proc corner_records {corner} {
     set folder [file join $out $corner]
     set fit_folder [file join $folder spec model $corner]
     set thd_folder [file join $folder spec thd $corner]
-    set netlist [string map {", schematic" ", the rest schematic"} [netlist_kind $folder]]
+    set netlist [cells_netlist [bench_cells $folder model]]
     set record [dict create corner $corner netlist $netlist]
     dict set record status [string trim [measure::read_text [file join $out $corner.status]]]
 

@@ -1,4 +1,4 @@
-* replicas of a chain, as the dc bench writes them
+* replicas of a chain, as the bias bench writes them
 VDD vdd 0 1.8
 BLIFT1 lift1 0 v=v(xchain1.lift)
 .subckt element_replica M G Z LIFT PG VDD VSS

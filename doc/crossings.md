@@ -41,7 +41,7 @@ These are all the figures that each bench printed, with the rows' figures among 
 
 ### dc
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: boomr_mepr extracted, the rest schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -51,7 +51,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### bias
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: boomr_mepr extracted, the rest schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -88,7 +88,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### ac
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: boomr_mepr extracted, the rest schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### thd
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: boomr_mepr extracted, the rest schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -108,7 +108,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### ota
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -131,7 +131,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### otastart
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -146,7 +146,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### ptat
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -179,7 +179,7 @@ Netlist: boomr_mepr extracted, schematic.
 
 ### mepr
 
-Netlist: boomr_mepr extracted, schematic.
+Netlist: boomr_mepr extracted, the rest schematic.
 
 | figure | sf | fs | slow_hot | fast_cold | res_high_cap_low | res_low_cap_high |
 |---|---|---|---|---|---|---|
@@ -193,19 +193,19 @@ Netlist: boomr_mepr extracted, schematic.
 
 Rows missed at a crossing:
 
-- range_ratio at sf: 8.764 against at least 9.5, at most 10.5 (dc bench; netlists: boomr_mepr extracted, schematic)
-- range_ratio at fs: 11.14 against at least 9.5, at most 10.5 (dc bench; netlists: boomr_mepr extracted, schematic)
-- range_ratio at fast_cold: 10.62 against at least 9.5, at most 10.5 (dc bench; netlists: boomr_mepr extracted, schematic)
-- bw1 at fs: 20.16 kHz against at least 150 (ac bench; netlists: boomr_mepr extracted, schematic)
-- bw10 at fs: 0.4415 kHz against at least 15 (ac bench; netlists: boomr_mepr extracted, schematic)
-- bw10 at fast_cold: 9.914 kHz against at least 15 (ac bench; netlists: boomr_mepr extracted, schematic)
-- peak1 at sf: 5.407 dB against at most 1 (ac bench; netlists: boomr_mepr extracted, schematic)
-- thd10 at sf: 3.568 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
-- thd10 at fs: 11.73 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
-- thd10 at slow_hot: 2.988 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
-- thd10 at fast_cold: 3.52 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
-- thd10 at res_high_cap_low: 3.429 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
-- thd10 at res_low_cap_high: 2.921 % against at most 0.5 (thd bench; netlists: boomr_mepr extracted, schematic)
-- window_mnb at sf: 0.4844 against at least 3 (bias bench; netlists: boomr_mepr extracted, schematic)
-- follower at fs: 0.09933 nA against at least 1.5 (bias bench; netlists: boomr_mepr extracted, schematic)
-- ic_bias at sf: 0.2313 against at most 0.1 (bias bench; netlists: boomr_mepr extracted, schematic)
+- range_ratio at sf: 8.764 against at least 9.5, at most 10.5 (dc bench; netlist: boomr_mepr extracted, the rest schematic)
+- range_ratio at fs: 11.14 against at least 9.5, at most 10.5 (dc bench; netlist: boomr_mepr extracted, the rest schematic)
+- range_ratio at fast_cold: 10.62 against at least 9.5, at most 10.5 (dc bench; netlist: boomr_mepr extracted, the rest schematic)
+- bw1 at fs: 20.16 kHz against at least 150 (ac bench; netlist: boomr_mepr extracted, the rest schematic)
+- bw10 at fs: 0.4415 kHz against at least 15 (ac bench; netlist: boomr_mepr extracted, the rest schematic)
+- bw10 at fast_cold: 9.914 kHz against at least 15 (ac bench; netlist: boomr_mepr extracted, the rest schematic)
+- peak1 at sf: 5.407 dB against at most 1 (ac bench; netlist: boomr_mepr extracted, the rest schematic)
+- thd10 at sf: 3.568 % against at most 0.5 (thd bench; netlist: boomr_mepr extracted, the rest schematic)
+- thd10 at fs: 11.73 % against at most 0.5 (thd bench; netlist: boomr_mepr extracted, the rest schematic)
+- thd10 at slow_hot: 2.988 % against at most 0.5 (thd bench; netlist: boomr_mepr extracted, the rest schematic)
+- thd10 at fast_cold: 3.52 % against at most 0.5 (thd bench; netlist: boomr_mepr extracted, the rest schematic)
+- thd10 at res_high_cap_low: 3.429 % against at most 0.5 (thd bench; netlist: boomr_mepr extracted, the rest schematic)
+- thd10 at res_low_cap_high: 2.921 % against at most 0.5 (thd bench; netlist: boomr_mepr extracted, the rest schematic)
+- window_mnb at sf: 0.4844 against at least 3 (bias bench; netlist: boomr_mepr extracted, the rest schematic)
+- follower at fs: 0.09933 nA against at least 1.5 (bias bench; netlist: boomr_mepr extracted, the rest schematic)
+- ic_bias at sf: 0.2313 against at most 0.1 (bias bench; netlist: boomr_mepr extracted, the rest schematic)
