@@ -633,3 +633,8 @@ The built channel's CI run and a diagnosis run on a scratch copy were reviewed b
      - near oscillation at fast_hot
      - CC is a Miller capacitor from R to LIFT, 40 um by 40 um (about 3.1 pF), so the poles split, the crossover is the input pair's gm over CC, and above it MS holds LIFT like a diode. On the new extraction the margins are 88.7 to 92.6 deg and the crossovers 0.53 to 2.86 kHz on 10 Mohm and 10.5 to 22.0 kHz on 1 Mohm. peak1 at fast_hot fell from 0.78 to 0.85 dB to 0.53 to 0.77 dB, and the other ac, dc, bias, thd and startup figures moved by under 2 %. Our own rows lift_pm10, lift_fc10, lift_pm1 and lift_fc1 hold it, the 1 Mohm rows at tt and fast_hot, since at slow_cold on 1 Mohm LIFT rests on VSS and the loop does not act.
      - liftloop bench in signoff/boomr_mepr.toml (rows lift_pm10, lift_fc10, lift_pm1, lift_fc1)
+   * - W13
+     - READY rises after a fixed count; at slow corners with low supply the bias filter settles later.
+     - records
+     - Documents say READY marks the count, not a settled OUT.
+     - no bench measures it

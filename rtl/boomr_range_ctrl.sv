@@ -1,14 +1,14 @@
-// Range sequencer of the BOOMR channel: synchronizes RANGE, orders the two selects and tells the host when OUT is valid.
+// Range sequencer of the BOOMR channel: synchronizes RANGE, orders the two selects and tells the host when the settle count after a change has run.
 module boomr_range_ctrl #(
   parameter int STEP_CLOCKS   = 16,   // capacitor ahead of resistor, going to 1 Mohm
-  parameter int SETTLE_CLOCKS = 2048  // bias filter settled, 2 ms at 1 MHz
+  parameter int SETTLE_CLOCKS = 2048  // settle count, 2 ms at 1 MHz
 ) (
   input  logic clk,
   input  logic rst_n,
   input  logic range_req,  // RANGE pin, high asks for 1 Mohm
   output logic sel1m_c,    // adds the 1 Mohm range's capacitor
   output logic sel1m_r,    // selects the 1 Mohm bias current
-  output logic ready       // OUT is valid on the range that RANGE asks for
+  output logic ready       // high once both selects are on the range that RANGE asks for and the settle count has run
 );
 
   localparam int COUNT_BITS = $clog2(SETTLE_CLOCKS + 1);

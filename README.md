@@ -28,7 +28,7 @@ SEL1M high selects 1 Mohm. The channel benches other than the function bench dri
 
 ## Control block
 
-`boomr_range_ctrl` (`rtl/boomr_range_ctrl.sv`) drives the two selects from the RANGE pin on the 1 MHz housekeeping clock and tells the host when OUT is valid.
+`boomr_range_ctrl` (`rtl/boomr_range_ctrl.sv`) drives the two selects from the RANGE pin on the 1 MHz housekeeping clock and tells the host when the settle count after a change has run.
 
 | port | direction | function |
 |---|---|---|
@@ -37,12 +37,12 @@ SEL1M high selects 1 Mohm. The channel benches other than the function bench dri
 | `range_req` | in | RANGE pin, high asks for 1 Mohm |
 | `sel1m_c` | out | adds the 1 Mohm range's capacitor (SEL1M_C) |
 | `sel1m_r` | out | selects the 1 Mohm bias current (SEL1M_R) |
-| `ready` | out | OUT is valid on the range that RANGE asks for |
+| `ready` | out | high once both selects are on the range that RANGE asks for and the settle count has run |
 
 | parameter | default | function |
 |---|---|---|
 | `STEP_CLOCKS` | 16 | clocks by which `sel1m_c` leads `sel1m_r` going to 1 Mohm |
-| `SETTLE_CLOCKS` | 2048 | settle count (2 ms), which covers the bias filter |
+| `SETTLE_CLOCKS` | 2048 | settle count (2 ms) |
 
 The safe state during a change is the large capacitor with the large resistor, so the capacitor is in whenever the bias current is moving.
 
@@ -63,7 +63,7 @@ A RANGE pulse that falls between two clock edges starts nothing, and `ready` ret
 - The first select moves two edges after the sampling edge, and `sel1m_r` rises exactly 16 clocks after `sel1m_c`.
 - `sel1m_c` falls no sooner than 2048 clocks after `sel1m_r` fell, and before `ready` rises.
 - `ready` rises 2048 to 2052 clocks after the sampling edge, and is high whenever RANGE has been steady for longer.
-- At the edge on which `ready` rises, OUT is within 1 % of the swing from the model's own DC transfer on that range. The slope between 5 and 45 nA on 10 Mohm and between 50 and 450 nA on 1 Mohm is within 1 % of the model's, read 20 time constants of the output pole after each step.
+- At the edge on which `ready` rises, OUT is within 1 % of the swing from the model's own DC transfer on that range. This holds on the model, which has no bias filter. The slope between 5 and 45 nA on 10 Mohm and between 50 and 450 nA on 1 Mohm is within 1 % of the model's, read 20 time constants of the output pole after each step.
 
 The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown or floating output. It checks every output 1 ns after each rising edge and at each falling edge, in reset (with RANGE moved during reset) and for 2100 clocks after it, with RANGE low, then high, then low again. `tests/logic.test` checks the result reader and the runner's refusal of a failed compile or run.
 
@@ -80,7 +80,7 @@ The reset test `bench/logic/boomr_range_ctrl_reset_tb.sv` fails on any unknown o
 | RANGE | in | high asks for 1 Mohm |
 | CLK | in | 1 MHz housekeeping clock |
 | RST_N | in | reset, active low, selects 10 Mohm |
-| READY | out | OUT is valid on the range that RANGE asks for |
+| READY | out | high once both selects are on the range that RANGE asks for and the settle count has run |
 
 The function bench runs the top level from a 1 us supply ramp with reset held for 50 us. It reads OUT at two inputs on 10 Mohm after READY, changes RANGE to 1 Mohm, reads two inputs after READY rises again, changes back and reads again. The post script fails the run when READY does not rise between a change and the first reading of the new range. The clock is not fed through a source impedance with real edges, as the benches' other inputs are. It is a logic source (d_osc, 1 ns edges) at the block's clock node, because an analog clock through a bridge cut back the whole circuit's time step at every edge and the run took over 15 minutes a corner (see `doc/failures.md`). The clock reaches only the control block, whose timing is judged by the flow. The photocurrent steps 100 us after each RANGE edge, since a rejected time point after the block has moved a select stops the Icarus interface.
 

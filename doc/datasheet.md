@@ -1,6 +1,6 @@
 # BOOMR dual-range photocurrent readout
 
-BOOMR reads the current of a monitor photodiode as a voltage, with 1 Mohm or 10 Mohm of transimpedance, for the laser back-facet and receive-power monitors of a transceiver lane. It is built in SKY130 at 1.8 V. The feedback element is a chain of eight pseudo-resistor elements biased from a PTAT reference, and the range pin switches one resistor in that reference, so nothing large sits in the signal path and both ranges share one element chain. A small control block synchronizes the range pin, orders the two selects and tells the host when OUT is valid.
+BOOMR reads the current of a monitor photodiode as a voltage, with 1 Mohm or 10 Mohm of transimpedance, for the laser back-facet and receive-power monitors of a transceiver lane. It is built in SKY130 at 1.8 V. The feedback element is a chain of eight pseudo-resistor elements biased from a PTAT reference, and the range pin switches one resistor in that reference, so nothing large sits in the signal path and both ranges share one element chain. A small control block synchronizes the range pin, orders the two selects and tells the host when the settle count after a change has run.
 
 The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN, and OUT rises to VREF + I_PD R_T. The transimpedance rows are judged from 5 to 45 nA on 10 Mohm and from 50 to 450 nA on 1 Mohm. Above that the transfer compresses, and OUT reaches the 1.8 V rail at about 200 nA on 10 Mohm and 1.8 uA on 1 Mohm (the model bench's ramp at tt, extracted chain).
 
@@ -16,7 +16,7 @@ The photodiode's cathode sits on IN at VREF (0.4 V). The photocurrent leaves IN,
 | RANGE | digital input | high asks for 1 Mohm, low for 10 Mohm, asynchronous |
 | CLK | digital input | housekeeping clock, 1 MHz |
 | RST_N | digital input | asynchronous reset, active low, selects 10 Mohm |
-| READY | digital output | high while OUT is valid on the range that RANGE asks for |
+| READY | digital output | high once both selects are on the range that RANGE asks for and the settle count has run |
 
 The top level is `spice/boomr.spice`. The control block is `rtl/boomr_range_ctrl.sv`, which the top level runs in ngspice through d_cosim and Icarus. RST_N and RANGE enter through kit buffers (sky130_fd_sc_hd buf_1), and SEL1M_C, SEL1M_R and READY leave through buf_2. In simulation CLK is a logic node driven by a logic clock source.
 
@@ -34,7 +34,7 @@ A two-flop synchronizer takes RANGE. During a change the loop keeps the larger f
 
 In the function bench at the three corners (top level, 1 MHz clock), READY rose 2051.5 us after RANGE rose, 2052.5 us after RANGE fell and 2050.5 us after RST_N was released. The logic bench checks every count in the table. Reset selects 10 Mohm with READY low. RST_N clears the block at once and is released through a two-flop synchronizer. A RANGE pulse that no clock edge samples starts no change, and a change that arrives during another one restarts the count from the selects as they are.
 
-The count covers the bias filter, which settles in about 0.9 ms after a change under current.
+READY rises after a fixed count and does not wait for the bias filter. At slow corners with low supply the filter settles after the count, so OUT can still be more than 1 % of its swing from its final value when READY rises after a change to 10 Mohm or after reset release.
 
 ## Electrical characteristics
 
@@ -81,7 +81,7 @@ Every figure below comes from one `signoff run signoff/boomr.toml` at the commit
 
 <!-- end of results -->
 
-Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause. Every one but startup_target, which is new, has three or more recorded attempts. In the same run they are:
+Rows that are not met are printed above as they were measured, and each stays in `signoff/pending` with its cause. The first six rows below come from the same run, and each but startup_target, which is new, has three or more recorded attempts. The crossings runs (Crossings, section Rows) add the last two, which have no attempt of their own yet: bw10 and the high side of range_ratio miss at the crossing fast_cold (ff, 1.98 V, 0 C, typical resistors and capacitors), which the three corners above do not show. So tt, slow_cold and fast_hot do not bound these rows over 1.62 to 1.98 V and 0 to 70 C.
 
 | row | limit | worst figure | cause |
 |---|---|---|---|
@@ -91,6 +91,8 @@ Rows that are not met are printed above as they were measured, and each stays in
 | psr | at least 20 dB | 5.7 dB at fast_hot, 10 Mohm, 100 kHz | the chain's Mn drains, bias line and wiring to VDD |
 | window_mnb | at least 3 U_T | 0.87 U_T at slow_cold | the bias window at the input end on 1 Mohm |
 | startup_target | at most 30 % | 35.4 % at slow_cold | the settled OUT is the secant from zero input, above the 5 to 45 nA slope |
+| bw10 | at least 15 kHz | 9.914 kHz at fast_cold (crossings, ac bench, boomr_mepr extracted) | a crossing outside the three corners of sign-off; the pending list carries it under its crossings row, with no cause of its own found yet |
+| range_ratio, high side | 9.5 to 10.5 | 10.62 at fast_cold (crossings, dc bench, boomr_mepr extracted) | a crossing outside the three corners of sign-off; the pending list carries it under its crossings row, with no cause of its own found yet |
 
 The drawn chain alone gives a range ratio of 9.26 at slow_cold against 9.5 (chain bench), for the same cause as range_ratio.
 
